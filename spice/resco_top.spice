@@ -1,0 +1,23 @@
+.subckt resco_top vdd vss en vtune band0 band1 band2 vref iref outp outn
+
+* BIAS AND ENABLE
+xbias en iref enb nbias boost vbpd vbrf vdd vss resco_bias
+
+* 810 MHZ TANK AND CORE
+xlo ta tb vdd resco_ind_lo
+xcore ta tb tail vgb enb boost vss resco_core
+* The varactor gates take their bias from vref, which stays up through sleep, so the
+* tuning needs no settling after a wake.
+xvar ta tb vtune vref vss resco_varactor
+xbank ta tb band0 band1 band2 vdd vss resco_bandbank
+
+* AMPLITUDE LOOP
+xdet ta tb vdet vbpd vdd vss resco_detector
+xota vdet vref vgb nbias boost enb vdd vss resco_ota
+
+* TRIPLER AND BUFFER
+xmix ta tb tail mp mn vbrf vss resco_mixer
+xlmix mp mn vdd resco_ind_hi
+xbuf mp mn outp outn nbias vss resco_buffer
+xlout outp outn vdd resco_ind_hi
+.ends resco_top

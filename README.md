@@ -1,0 +1,121 @@
+# RESCO
+
+RESCO is a 2.4 GHz local-oscillator IP for a duty-cycled ISM radio on SKY130. A class-C LC VCO near 810 MHz is tripled to 2400 to 2483.5 MHz by a single-balanced mixer: the fundamental on the tank switches the mixer's LO pair, and the second harmonic at the cross-coupled pair's common node drives its RF device. The radio sleeps between packets, so the figure the design is built around is wake-up: the carrier is usable within 400 ns of enable.
+
+The core starts in class AB with its gate bias vgb at vdd. A replica-biased peak detector and a five-transistor OTA close an amplitude loop that pulls vgb down into class C as the swing builds, then holds the swing at the level that vref sets. A timer holds a boost for the first 100 ns, which adds a start tail to the core and pulls vgb down onto a floor, so the handover does not wait for the OTA to slew. The start-up scheme follows the class-C VCO with a class-AB start and a 2fo-driven tripler in *Design of a class-C VCO using a frequency tripler to reach 17.8 to 19.19 GHz* (Tabriz Journal of Electrical Engineering, vol. 48, no. 4), abstract.
+
+Everything is hand-written SPICE in the kit's 1.8 V MOS, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. Nothing is drawn yet.
+
+## Block diagram
+
+```
+                 vtune        band[2:0]
+                   |              |
+   L_lo 10 nH  +---+----------+---+-------+
+   tap at vdd  | varactor     band bank   |    ta / tb  (fo, differential)
+               +------------+-------------+
+                            |
+   en --> bias --> core  (cross-coupled NMOS, AC-coupled gates)
+           |  boost  |  gates <- vgb           tail node (2fo, Ctail)
+           |         |                               |
+           |   ta/tb +--> detector --> vdet          |
+           |         |                  |            |
+           |         |  vref --> OTA <--+            |
+           |         |            |                  |
+           |         |            +--> vgb (floor)   |
+           |         +--> mixer LO pair    mixer RF device
+           |                    mp / mn (3fo, L_hi 10 nH, Q 8)
+           +------------------> buffer --> outp / outn (3fo, L_hi 10 nH, 200 fF a side)
+```
+
+## Results
+
+All figures come from the schematic, in the sign-off run `signoff run signoff/resco.toml` (the spec table in `build/signoff/resco/spec/table.md`). Nothing is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model does not exist yet. The phase-noise figures are estimates.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| output over core frequency (main_typical, main_function) | 2.997 to 3.003 | 3.0000 | 3.0069, missed | 3.0000 |
+| lowest output frequency (tuning_low) | 2.4 GHz or less | 2.258 GHz | not measured | 2.369 GHz |
+| highest output frequency (tuning_high) | 2.4835 GHz or more | 2.626 GHz | not measured | 2.768 GHz |
+| least band overlap (tuning_overlap) | 10 MHz or more | 47 MHz | not measured | 72 MHz |
+| wake-up (wake_up; stretch 200 ns) | 400 ns or less | 181 ns | 848 ns, missed | 222 ns |
+| start current over class C (start_current) | 2 or more | 4.51 | 2.76 | 4.68 |
+| phase noise at 1 MHz, estimate (phase_noise; stretch -115 at tt) | -108 dBc/Hz or less | -117.4 | -117.7 | -117.5 |
+| fo spur (spur_fo) | -30 dBc or less | -37.1 | -39.0 | -37.6 |
+| 2fo spur (spur_2fo) | -30 dBc or less | -55.9 | -52.0 | -56.2 |
+| fo spur, 8 mismatch samples at tt (spur_fo_mismatch) | -30 dBc or less | -36.3 worst | | |
+| 2fo spur, 8 mismatch samples at tt (spur_2fo_mismatch) | -30 dBc or less | -55.1 worst | | |
+| output swing (swing) | 250 mV or more | 652 mV | 12 mV, missed | 891 mV |
+| supply current (supply_current) | 9 mA or less | 4.97 mA | | |
+| sleep current at 85 C (sleep_current) | 2000 nA or less | 44 nA | 21 nA | 294 nA |
+| gate-bias overshoot after a vref step (loop_overshoot) | 20% or less | 1.0% | 4.1% | 1.8% |
+| envelope collapses after a vref step (loop_squegging) | 0 | 0 | 0 | 0 |
+
+The ss_cold misses share one cause, a collapse of the swing in the handover, described in `doc/failures.md`. The tune figures at ss_cold are not measured because the tune bench refuses a window whose output is not three times the core frequency.
+
+The supply current includes the iref pin. Device stress has no row, and the benches print it: in steady class C at tt the core devices see up to 2.07 V drain to source and the varactors 0.49 V, while during the class-AB start they see up to 3.08 V gate to drain at tt and 3.34 V at ff_hot, with the varactors at 1.95 V and 2.08 V.
+
+![Core and output waveforms at tt](doc/lo_waveforms.png)
+
+![Output spectrum at tt](doc/lo_spectrum.png)
+
+The two plots come from `make plots`, the lo bench at tt on the schematic, over its last 200 ns.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | one supply |
+| en | input | CMOS | high runs, low cuts every current; its rising edge kicks the tank and starts the boost timer |
+| vtune | input | 0.2 to 1.6 V | varactor wells |
+| band0 to band2 | input | CMOS, static | band code, binary; each set bit adds capacitance, so code 0 is the highest band |
+| vref | input | 0.9 V | amplitude reference, and the bias of the varactor gates, so it must stay up through sleep and its noise reaches the frequency at about 30 MHz/V |
+| iref | input | 20 uA into the pin | bias reference, opened in sleep |
+| outp, outn | output | vdd +- 0.45 V | tripled carrier into 200 fF a side |
+
+## Cells
+
+| Cell | Contents |
+|---|---|
+| resco_core | cross-coupled NMOS pair with capacitive gate dividers and 3 kohm bias resistors to vgb, 12 um class-C tail, start tail switched by boost, 4.1 pF Ctail, kick capacitor from enb to ta |
+| resco_varactor | cap_var_hvt pair, AC-coupled through 7.3 pF a side, gates biased from vref, wells on vtune |
+| resco_bandbank | three binary MIM-switch-MIM cells with their band drivers, and the fixed tank MIM |
+| resco_detector | two PMOS peak detector with AC-coupled gates biased at vbpd, 20 kohm and 75 fF load |
+| resco_ota | five-transistor OTA with 11.9 pF compensation, boost pull-down, sleep hold at vdd and a replica floor on vgb |
+| resco_mixer | LO pair on ta and tb, RF device AC-coupled from the tail and biased from vbrf, trim MIM at mp and mn |
+| resco_buffer | differential pair from mp and mn, 1.5 mA mirrored tail, trim MIM at outp and outn |
+| resco_bias | enable buffer, boost timer, iref master with its sleep switch, detector and RF-device replicas |
+| resco_ind_lo, resco_ind_hi | lumped centre-tapped inductors, 10 nH differential, Q 10 at 810 MHz and Q 8 at 2.44 GHz |
+| resco_top | wiring only |
+
+## Running it
+
+The project needs these tools on the PATH: ngspice 45, make, Python 3.11 with venv, and `signoff`, the project's sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+
+On a fresh machine, each of these two commands does all of its own set-up (a virtual environment in `build/venv` with the packages in `requirements.txt`):
+
+- `make plots` runs the whole-circuit lo bench at tt and writes `doc/lo_waveforms.png` and `doc/lo_spectrum.png`.
+- `make test` runs the Python tests of the measurement code, then `signoff run signoff/resco.toml`.
+
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+
+## Benches
+
+Each bench under `benches/` is a plain ngspice deck around `resco_top`. It drives vdd from `{vdd}`, feeds en, the band pins, vtune and vref through a source impedance with real edges, takes iref from a PMOS mirror on a bench supply, and loads outp and outn with 200 fF each. The Python under `measure/` reads what the deck writes and prints the figures.
+
+| Bench | Figures | What it does |
+|---|---|---|
+| lo | ratio, fo_dbc, f2o_dbc, swing_mv, idd_ma, stress_* | 800 ns at code 3 and vtune 0.9 V, measured over the last 200 ns. idd includes the iref pin. |
+| tune | low_ghz, high_ghz, overlap_mhz | a wake-up at each of the 8 codes, vtune 0.2 V then 1.6 V, each measured over 100 ns |
+| wake | wake_ns, start_ratio, stress_* | enable at 50 ns, run for 1 us after it |
+| step | overshoot_pct, squeg_events | vref 0.9 V, down to 0.735 V at 500 ns, back up at 1000 ns |
+| pn | pn_1mhz_dbc | an estimate, from Leeson's formula (see below) |
+| sleep | idd_na | a wake, then 20 us of sleep, averaged over the last 10 us at 85 C, iref pin included |
+
+The stress figures are the peak gate-drain, drain-source and gate-source voltages of the two core devices (stress_m1_*, stress_m2_*) and the peak gate-to-well voltage of each varactor (stress_var_*).
+
+The phase-noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The pn bench takes the swing and frequency from a transient, the loaded Q and parallel resistance from an .ac of the tank with the pair held off, and the pair's and tail's noise from a .noise of a second core biased at the class-C mean current. It applies Leeson's formula with no flicker corner and adds 20 log 3 for the tripling.
+
+## Status
+
+This is the first circuit. The cells are first cuts on the schematic, with junction areas and estimated wire loads. The tt corner is signed off. `signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification not built yet: the Verilog-A model, the band-select logic with its bench and flow, the drawn core and the four planted faults. Design failures met so far are in `doc/failures.md`, and the design review's findings with their tests in `doc/design_review.rst`.

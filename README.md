@@ -4,7 +4,7 @@ RESCO is a 2.4 GHz local-oscillator IP for a duty-cycled ISM radio on SKY130. A 
 
 The core starts in class AB with its gate bias vgb at vdd. A replica-biased peak detector and a five-transistor OTA close an amplitude loop that pulls vgb down into class C as the swing builds, then holds the swing at the level that vref sets. A timer holds a boost for the first 100 ns, which adds a start tail to the core and pulls vgb down onto a floor, so the handover does not wait for the OTA to slew. The start-up scheme follows the class-C VCO with a class-AB start and a 2fo-driven tripler in *Design of a class-C VCO using a frequency tripler to reach 17.8 to 19.19 GHz* (Tabriz Journal of Electrical Engineering, vol. 48, no. 4), abstract.
 
-Everything is hand-written SPICE in the kit's 1.8 V MOS, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. Nothing is drawn yet.
+Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -118,4 +118,4 @@ The phase-noise figure is an estimate, because ngspice has no periodic noise ana
 
 ## Status
 
-This is the first circuit. The cells are first cuts on the schematic, with junction areas and estimated wire loads. The tt corner is signed off. `signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification not built yet: the Verilog-A model, the band-select logic with its bench and flow, the drawn core and the four planted faults. Design failures met so far are in `doc/failures.md`, and the design review's findings with their tests in `doc/design_review.rst`.
+This is the first circuit. The cells are first cuts on the schematic, with junction areas and estimated wire loads. Every row is met at tt, and the sign-off verdict is SIGNOFF OPEN. `signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification not built yet: the Verilog-A model, the band-select logic with its bench and flow, the drawn core and the four planted faults. Design failures met so far are in `doc/failures.md`, and the design review's findings with their tests in `doc/design_review.rst`.

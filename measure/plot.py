@@ -7,7 +7,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from .lo import COLUMNS, WINDOW
-from .signal import BLACKMAN_HARRIS, frequency
+from .signal import blackman_harris, frequency
 from .waveform import MeasureError, clip, read_wrdata, resample
 
 
@@ -34,8 +34,7 @@ def plot_lo(data, folder):
     # output spectrum over the whole window
     uniform, samples = resample(t, outd, len(t))
     count = len(samples)
-    phase = 2 * np.pi * np.arange(count) / count
-    window = sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(BLACKMAN_HARRIS))
+    window = blackman_harris(count)
     spectrum = np.abs(np.fft.rfft(samples * window)) * 2 / window.sum()
     frequencies = np.fft.rfftfreq(count, uniform[1] - uniform[0])
     level = 20 * np.log10(np.maximum(spectrum, 1e-9) / spectrum.max())

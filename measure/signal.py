@@ -53,6 +53,11 @@ def envelope_mean(peak_times, peaks, start, stop, name="envelope"):
 
 # SPECTRUM
 
+def blackman_harris(count):
+    phase = 2 * np.pi * np.arange(count) / count
+    return sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(BLACKMAN_HARRIS))
+
+
 def tone_powers(time, x, frequencies):
     uniform, samples = resample(time, x, len(time))
     count = len(samples)
@@ -60,9 +65,7 @@ def tone_powers(time, x, frequencies):
     if min(frequencies) * duration < MIN_TONE_CYCLES:
         raise MeasureError(f"window of {duration:.4g} s holds too few cycles of {min(frequencies):.4g} Hz")
 
-    phase = 2 * np.pi * np.arange(count) / count
-    window = sum((-1) ** k * a * np.cos(k * phase) for k, a in enumerate(BLACKMAN_HARRIS))
-    power = np.abs(np.fft.rfft(samples * window)) ** 2
+    power = np.abs(np.fft.rfft(samples * blackman_harris(count))) ** 2
 
     # Sum the whole main lobe so that a tone between bins reads the same.
     powers = []

@@ -32,7 +32,7 @@ def figures(data, windows):
         span = f"from {start:.4g} to {stop:.4g} s"
         out = frequency(*clip(time, data["outd"], start, stop), f"outd {span}")
         core = frequency(*clip(time, data["cored"], start, stop), f"cored {span}")
-        if abs(out / core - 3) > 3 * RATIO_TOLERANCE:
+        if abs(out / (3 * core) - 1) > RATIO_TOLERANCE:
             raise MeasureError(f"output at {out / 1e9:.4g} GHz is not three times the core at "
                                f"{core / 1e9:.4g} GHz {span}")
         output.append(out)

@@ -16,7 +16,7 @@ irf2 vdd iref2 20u
 xloq tqa tqb vdd resco_ind_lo
 xcoreq tqa tqb tailq 0 enbq 0 0 resco_core
 xvarq tqa tqb vtune vref 0 resco_varactor
-xbankq tqa tqb band0 band1 band2 vdd 0 resco_bandbank
+xbankq tqa tqb band0 band1 band2 vref vdd 0 resco_bandbank
 xdetq tqa tqb vdetq vbpdq vdd 0 resco_detector
 xmixq tqa tqb tailq mqp mqn vbrfq 0 resco_mixer
 xlmixq mqp mqn vdd resco_ind_hi

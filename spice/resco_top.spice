@@ -9,7 +9,7 @@ xcore ta tb tail vgb enb boost vss resco_core
 * The varactor gates take their bias from vref, which stays up through sleep, so the
 * tuning needs no settling after a wake.
 xvar ta tb vtune vref vss resco_varactor
-xbank ta tb band0 band1 band2 vdd vss resco_bandbank
+xbank ta tb band0 band1 band2 vref vdd vss resco_bandbank
 
 * AMPLITUDE LOOP
 xdet ta tb vdet vbpd vdd vss resco_detector

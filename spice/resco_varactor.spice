@@ -18,6 +18,6 @@ xccb3 gb tb sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ as xcca1
 xccb4 gb tb sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ as xcca1
 
 * GATE BIAS
-xrba ga vbv vss sky130_fd_pr__res_high_po w=0.35 l=21   $ 20 kohm, about 1% of the tank loss
-xrbb gb vbv vss sky130_fd_pr__res_high_po w=0.35 l=21   $ matches xrba
+xrba ga vbv vss sky130_fd_pr__res_high_po w=0.69 l=7.4   $ 4 kohm, 35 ns against the 8.6 pF gate node, about 4% of the tank loss
+xrbb gb vbv vss sky130_fd_pr__res_high_po w=0.69 l=7.4   $ matches xrba
 .ends resco_varactor

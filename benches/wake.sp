@@ -1,4 +1,4 @@
-wake: enable to steady class C, start-up current and stress
+wake: enable to steady class C, start-up current, conduction angle and stress
 .include harness.sp
 
 .param vtune_set=0.9 band0_set=1 band1_set=1 band2_set=0
@@ -8,24 +8,69 @@ ven enp 0 pwl(0 0 50n 0 50.2n {vdd})
 vtn vtp 0 pwl(0 0 2n {vtune_set})
 vrf vrp 0 pwl(0 0 2n 0.9)
 
+* CORE PAIR REPLICAS
+* Each replica follows a core device's drain, gate and source through ideal buffers, so its
+* current comes from the model on an extracted netlist too, and nothing in the IP is loaded.
+* Sizes must follow xm1 and xm2 in resco_core. The bodies sit on vss, which is ground here.
+* Under mismatch sampling a replica draws its own mismatch and tracks its device only in the mean.
+erg1 rg1 0 xdut.xcore.ga 0 1
+erd1 rd1 0 xdut.ta 0 1
+ers1 rs1 0 xdut.tail 0 1
+vid1 rd1 rdi1 0
+xrm1 rdi1 rg1 rs1 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+erg2 rg2 0 xdut.xcore.gb 0 1
+erd2 rd2 0 xdut.tb 0 1
+ers2 rs2 0 xdut.tail 0 1
+vid2 rd2 rdi2 0
+xrm2 rdi2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(en) v(xdut.ta) v(xdut.tb) v(xdut.vgb) v(xdut.tail) v(xdut.xcore.ga) v(xdut.xcore.gb) v(xdut.xvar.ga) v(xdut.xvar.gb) v(vtune) l.xdut.xlo.la#branch l.xdut.xlo.lb#branch
-tran 5p 1050n 0 5p
+save v(en) v(xdut.ta) v(xdut.tb) v(xdut.vgb) v(xdut.tail) v(xdut.xcore.ga) v(xdut.xcore.gb) v(outp) v(outn) l.xdut.xlo.la#branch l.xdut.xlo.lb#branch vid1#branch vid2#branch
+save v(xdut.xbank.d0) v(xdut.xbank.d1) v(xdut.xbank.d2) v(xdut.xbank.gate0) v(xdut.xbank.gate1) v(xdut.xbank.gate2) v(xdut.xbank.s0) v(xdut.xbank.s1) v(xdut.xbank.s2)
+save v(xdut.mp) v(xdut.mn) v(xdut.xmix.common) v(xdut.xbuf.common) v(xdut.xvar.ga) v(xdut.xvar.gb) v(vtune)
+
+* The run ends 1.4 us after enable. The present core's frequency settles with a time constant
+* near 190 ns, so at tt it still moves by about 13 ppm across the last 100 ns here, and by 22 ppm
+* in a run of 1.3 us, more than the 20 ppm that the measurement accepts.
+tran 5p 1450n 0 5p
+
+* WAKE AND CONDUCTION
 let en = v(en)
 let cored = v(xdut.ta) - v(xdut.tb)
+let outd = v(outp) - v(outn)
 let vgb = v(xdut.vgb)
 let icore = -l.xdut.xlo.la#branch - l.xdut.xlo.lb#branch
-let stress_m1_vds = v(xdut.ta) - v(xdut.tail)
-let stress_m1_vgd = v(xdut.xcore.ga) - v(xdut.ta)
-let stress_m1_vgs = v(xdut.xcore.ga) - v(xdut.tail)
-let stress_m2_vds = v(xdut.tb) - v(xdut.tail)
-let stress_m2_vgd = v(xdut.xcore.gb) - v(xdut.tb)
-let stress_m2_vgs = v(xdut.xcore.gb) - v(xdut.tail)
-let stress_var_a = v(xdut.xvar.ga) - v(vtune)
-let stress_var_b = v(xdut.xvar.gb) - v(vtune)
-wrdata wake.txt en cored vgb icore stress_m1_vds stress_m1_vgd stress_m1_vgs stress_m2_vds stress_m2_vgd stress_m2_vgs stress_var_a stress_var_b
+let m1_id = vid1#branch
+let m2_id = vid2#branch
+
+* STRESS NODES
+let ta = v(xdut.ta)
+let tb = v(xdut.tb)
+let tail = v(xdut.tail)
+let core_ga = v(xdut.xcore.ga)
+let core_gb = v(xdut.xcore.gb)
+let bank_d0 = v(xdut.xbank.d0)
+let bank_d1 = v(xdut.xbank.d1)
+let bank_d2 = v(xdut.xbank.d2)
+let bank_gate0 = v(xdut.xbank.gate0)
+let bank_gate1 = v(xdut.xbank.gate1)
+let bank_gate2 = v(xdut.xbank.gate2)
+let bank_s0 = v(xdut.xbank.s0)
+let bank_s1 = v(xdut.xbank.s1)
+let bank_s2 = v(xdut.xbank.s2)
+let mp = v(xdut.mp)
+let mn = v(xdut.mn)
+let mix_common = v(xdut.xmix.common)
+let outp = v(outp)
+let outn = v(outn)
+let buffer_common = v(xdut.xbuf.common)
+let var_ga = v(xdut.xvar.ga)
+let var_gb = v(xdut.xvar.gb)
+let vtune = v(vtune)
+
+wrdata wake.txt en cored outd vgb icore m1_id m2_id ta tb tail core_ga core_gb bank_d0 bank_d1 bank_d2 bank_gate0 bank_gate1 bank_gate2 bank_s0 bank_s1 bank_s2 mp mn mix_common outp outn buffer_common var_ga var_gb vtune
 .endc
 .end

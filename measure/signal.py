@@ -34,6 +34,15 @@ def frequency(time, x, name="signal"):
     return (len(times) - 1) / 2 / (times[-1] - times[0])
 
 
+def sliding_frequency(time, x, cycles, name="signal"):
+    times = crossing_times(time, x)
+    span = 2 * cycles
+    if len(times) <= span:
+        raise MeasureError(f"{name} crosses zero {len(times)} times, too few for a mean over {cycles} cycles")
+    first, last = times[:-span], times[span:]
+    return (first + last) / 2, cycles / (last - first)
+
+
 # ENVELOPE
 
 def envelope(time, x, name="signal"):
@@ -75,6 +84,17 @@ def tone_powers(time, x, frequencies):
             raise MeasureError(f"{tone:.4g} Hz lies above the Nyquist frequency of the resampled record")
         powers.append(np.sum(power[centre - LOBE_BINS:centre + LOBE_BINS + 1]))
     return np.array(powers)
+
+
+# PULSES
+
+def time_above(time, x, level):
+    # Linear between samples, so a segment that crosses the level counts its part above it.
+    ends = np.column_stack((x[:-1], x[1:])) - level
+    high, low = ends.max(axis=1), ends.min(axis=1)
+    fraction = np.where(low > 0, 1.0, np.divide(np.maximum(high, 0), high - low, out=np.zeros_like(high),
+                                                 where=high > low))
+    return np.sum(fraction * np.diff(time))
 
 
 # STEP RESPONSE

@@ -2,27 +2,72 @@ import sys
 
 import numpy as np
 
-from . import cli
-from .signal import crossing_times, envelope, envelope_mean, settle_time
-from .waveform import MeasureError, clip, mean, read_wrdata, stress_peaks
+from . import cli, stress
+from .signal import MIN_CYCLES, crossing_times, envelope, envelope_mean, settle_time, sliding_frequency, time_above
+from .waveform import MeasureError, clip, mean, read_wrdata
 
-COLUMNS = ("en", "cored", "vgb", "icore")
+CURRENTS = {"xcore.xm1": "m1_id", "xcore.xm2": "m2_id"}  # drain currents of the core pair's replicas
+COLUMNS = ("en", "cored", "outd", "vgb", "icore") + tuple(CURRENTS.values()) + stress.COLUMNS
 FINAL = 100e-9  # final values are means over the end of the run
 ENVELOPE_DB = 1.0
 VGB_TOLERANCE = 0.1
+FREQUENCY_PPM = 100
+DRIFT_PPM = 20  # largest move of the output frequency across the final window
+CORE_CYCLES = 8
+OUTPUT_CYCLES = 3 * CORE_CYCLES  # outd runs at three times the core
 KICK = 5e-9  # start-up current skips the kick and the charging of Ctail
 START_FALL = 0.9
+CONDUCTION_FRACTION = 0.05
 
 
-def figures(data):
-    time, en, vgb, icore = data["time"], data["en"], data["vgb"], data["icore"]
-    end = time[-1]
-
-    # enable edge
+def enable_time(time, en):
     rising = crossing_times(time, en - en[-1] / 2, direction=1) if en[-1] > 0 else []
     if len(rising) == 0:
         raise MeasureError("en never rises through half its final value")
-    enable = rising[0]
+    return rising[0]
+
+
+def frequency_settled(time, outd, enable):
+    end = time[-1]
+    centres, means = sliding_frequency(*clip(time, outd, enable, end), OUTPUT_CYCLES, "outd after enable")
+
+    # The final value is the mean of the 8-cycle means, not a plain count of crossings, because a
+    # count that is not a whole number of core cycles picks up the pattern of the fo spur.
+    inside = centres - OUTPUT_CYCLES / means / 2 >= end - FINAL
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few cycles of outd in the final window for its frequency")
+    final = np.mean(means[inside])
+
+    # Drift is the slope of a line fitted to the 8-cycle means, over the length of the window, so that
+    # every cycle counts rather than the two ends alone.
+    drift = np.polyfit(centres[inside], means[inside], 1)[0] * FINAL / final * 1e6
+    if abs(drift) >= DRIFT_PPM:
+        raise MeasureError(f"output frequency still moves by {drift:+.1f} ppm across the final {FINAL * 1e9:g} ns, "
+                           f"where a settled record moves by less than {DRIFT_PPM} ppm")
+
+    margin = FREQUENCY_PPM * 1e-6 * final
+    return settle_time(centres, means, final - margin, final + margin, "output frequency")
+
+
+def conduction_deg(time, cored, current, start, stop, name):
+    edges = crossing_times(*clip(time, cored, start, stop), direction=1)
+    if len(edges) < MIN_CYCLES + 1:
+        raise MeasureError(f"cored has {max(len(edges) - 1, 0)} full cycles in the final window")
+    t, i = clip(time, current, edges[0], edges[-1])
+    angles = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        cycle_time, cycle_current = clip(t, i, first, last)
+        peak = np.max(cycle_current)
+        if peak <= 0:
+            raise MeasureError(f"{name} carries no drain current in the core cycle at {first:.4g} s")
+        angles.append(360 * time_above(cycle_time, cycle_current, CONDUCTION_FRACTION * peak) / (last - first))
+    return np.mean(angles)
+
+
+def figures(data):
+    time, vgb, icore = data["time"], data["vgb"], data["icore"]
+    end = time[-1]
+    enable = enable_time(time, data["en"])
 
     # final values
     peak_times, peaks = envelope(time, data["cored"], "cored")
@@ -37,28 +82,41 @@ def figures(data):
     t, v = clip(time, vgb, enable, end)
     margin = VGB_TOLERANCE * abs(vgb_final)
     vgb_settled = settle_time(t, v, vgb_final - margin, vgb_final + margin, "vgb")
+    frequency_time = frequency_settled(time, data["outd"], enable)
 
     # start-up current
-    level = START_FALL * np.interp(enable, time, vgb)
+    start_level = np.interp(enable + KICK, time, vgb)
+    level = START_FALL * start_level
     falls = crossing_times(t, v - level, direction=-1)
     if len(falls) == 0:
-        raise MeasureError(f"vgb never falls below {level:.4g} V, 90% of its value at enable")
+        raise MeasureError(f"vgb never falls below {level:.4g} V, 90% of its start level {start_level:.4g} V")
     if falls[0] <= enable + KICK:
-        raise MeasureError(f"vgb falls 10% within {KICK * 1e9:g} ns of enable, before the start-up window opens")
+        raise MeasureError(f"vgb falls below 90% of its start level within {KICK * 1e9:g} ns of enable, "
+                           "before the start-up window opens")
     final_current = mean(time, icore, end - FINAL, end)
     if final_current == 0:
         raise MeasureError("icore is zero at the end of the run")
 
+    # class C
+    conduction = [conduction_deg(time, data["cored"], data[column], end - FINAL, end, device)
+                  for device, column in CURRENTS.items()]
+
     result = {
-        "wake_ns": 1e9 * (max(envelope_settled, vgb_settled) - enable),
+        "wake_ns": 1e9 * (max(envelope_settled, vgb_settled, frequency_time) - enable),
+        "wake_envelope_ns": 1e9 * (envelope_settled - enable),
+        "wake_vgb_ns": 1e9 * (vgb_settled - enable),
+        "wake_frequency_ns": 1e9 * (frequency_time - enable),
+        "env_overshoot_db": 20 * np.log10(np.max(peaks[awake]) / envelope_final),
         "start_ratio": mean(time, icore, enable + KICK, falls[0]) / final_current,
+        "conduction_deg": max(conduction),
     }
-    result.update(stress_peaks(data, enable, end))
+    result.update(stress.peaks(data, enable, end))
     return result
 
 
 def main(argv=None):
-    arguments = cli.parser("wake", "Wake-up time, start-up current ratio and stress peaks after enable.")
+    arguments = cli.parser("wake", "Wake-up time, envelope overshoot, start-up current ratio, conduction angle "
+                                   "and stress peaks after enable.")
     args = arguments.parse_args(argv)
     return cli.run(lambda: figures(read_wrdata(cli.input_path(args.file, "wake"), COLUMNS)))
 

@@ -41,3 +41,10 @@ def parse_figures(stdout):
         name, value = line.split(" = ")
         figures[name] = float(value)
     return figures
+
+
+def pulse_train(phase, centre, angle, peak=1.0, fraction=0.05):
+    """Drain-current pulses once a cycle of phase, above fraction of their peak for exactly angle degrees."""
+    half = np.radians(angle) / 2
+    floor = (np.cos(half) - fraction) / (1 - fraction)
+    return peak * np.maximum(np.cos(phase - centre) - floor, 0) / (1 - floor)

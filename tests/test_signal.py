@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.signal import (count_falls, crossing_times, envelope, envelope_mean, frequency, overshoot_pct,
-                            settle_time, tone_powers)
+                            settle_time, sliding_frequency, time_above, tone_powers)
 from measure.waveform import MeasureError
 from synthetic import FO, TWO_PI, time_grid
 
@@ -95,3 +95,25 @@ def test_falls_count_each_crossing_once():
     x = np.array([1.0, 0.4, 0.6, 0.5, 0.49, 0.3, 1.0, 0.2])
     assert count_falls(x, np.full(len(x), 0.5)) == 3
     assert count_falls(x, np.full(len(x), 0.25)) == 1
+
+
+def test_sliding_frequency_follows_a_ramp():
+    time = time_grid(100e-9)
+    rate = 1e15  # Hz/s, 1 MHz over 1 ns
+    centres, means = sliding_frequency(time, np.sin(TWO_PI * (FO * time + rate * time ** 2 / 2)), 8)
+    assert len(centres) == pytest.approx(2 * (FO * 100e-9 + rate * 100e-9 ** 2 / 2) - 16, abs=2)
+    assert np.allclose(means, FO + rate * centres, rtol=1e-6)
+
+
+def test_sliding_frequency_needs_cycles():
+    time = time_grid(8e-9)
+    with pytest.raises(MeasureError, match="too few for a mean over 8 cycles"):
+        sliding_frequency(time, np.sin(TWO_PI * FO * time + 0.1), 8)
+
+
+@pytest.mark.parametrize("level, expected", [(0.5, 3.0), (1.5, 1.0), (0.0, 4.0), (-1.0, 4.0), (3.0, 0.0)])
+def test_time_above_interpolates(level, expected):
+    # a triangle from 0 up to 2 and back over 4 units of time, sampled coarsely
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    x = np.array([0.0, 1.0, 2.0, 1.0, 0.0])
+    assert time_above(time, x, level) == pytest.approx(expected)

@@ -1,54 +1,119 @@
 import numpy as np
 import pytest
 
-from measure import wake
+from measure import stress, wake
 from measure.waveform import MeasureError
-from synthetic import FO, TWO_PI, parse_figures, run_cli, time_grid, write_wrdata
+from synthetic import FO, TWO_PI, parse_figures, pulse_train, run_cli, time_grid, write_wrdata
 
 ENABLE = 50e-9
-DELAY = 20e-9  # vgb holds at vdd this long after enable
+RUN = 1e-6  # record length after enable
+DELAY = 20e-9  # vgb holds at its start level this long after enable
+START = 1.4  # vgb start level after the preset
 ONE_DB = 1 - 10 ** (-1 / 20)
+SHIFT = 3000e-6  # output frequency starts this far above its final value
 
 
-def wake_data(envelope_tau, vgb_tau, shortest=1e-12):
-    time = time_grid(ENABLE + 1e-6, shortest=shortest)
+def wake_data(envelope_tau, vgb_tau, frequency_tau=10e-9, overshoot_db=0.0, angles=(150, 130), drift_ppm=0.0,
+              shortest=1e-12):
+    time = time_grid(ENABLE + RUN, shortest=shortest)
     after = np.maximum(time - ENABLE, 0)
     en = np.interp(time, [0, ENABLE - 50e-12, ENABLE + 50e-12, 1], [0, 0, 1.8, 1.8])
 
-    # vgb falls from 1.8 V to 0.5 V, and icore follows it from 8 mA to 3 mA after a 50 mA kick
-    amplitude = 0.5 * (1 - np.exp(-after / envelope_tau))
-    vgb = 0.5 + 1.3 * np.exp(-np.maximum(after - DELAY, 0) / vgb_tau)
-    icore = np.where(after == 0, 0, np.where(after <= 5e-9, 50e-3, 3e-3 + 5e-3 * (vgb - 0.5) / 1.3))
+    # frequency decays onto FO with frequency_tau, plus an optional linear drift
+    drift = drift_ppm * 1e-6 / 100e-9
+    core_phase = TWO_PI * FO * (time + SHIFT * frequency_tau * (1 - np.exp(-after / frequency_tau))
+                                + drift * after ** 2 / 2)
 
-    times = [0, ENABLE - 30e-9, ENABLE - 5e-9, ENABLE + 100e-9, ENABLE + 200e-9, ENABLE + 1e-6]
-    return {"time": time, "en": en, "cored": amplitude * np.sin(TWO_PI * FO * time), "vgb": vgb, "icore": icore,
-            "stress_vgd": np.interp(time, times, [0, 3.0, 0, 2.2, -1.7, 0]),
-            "stress_vds": np.interp(time, times, [0, -3.0, 0, -2.4, 2.0, 0])}
+    # envelope rises with envelope_tau, with a bump 100 ns after enable for an overshoot
+    bump = 10 ** (overshoot_db / 20) - 1
+    amplitude = 0.5 * (1 - np.exp(-after / envelope_tau)) + 0.5 * bump * np.exp(-((after - 100e-9) / 20e-9) ** 2)
+    amplitude[time < ENABLE] = 0
+
+    # vgb is preset from 1.8 V to 1.4 V, holds, then falls to 0.5 V, and icore follows it from 8 mA to
+    # 3 mA after a 50 mA kick
+    preset = START + (1.8 - START) * np.exp(-after / 0.5e-9)
+    vgb = np.where(after < DELAY, preset, 0.5 + (START - 0.5) * np.exp(-np.maximum(after - DELAY, 0) / vgb_tau))
+    icore = np.where(after == 0, 0, np.where(after <= 5e-9, 50e-3, 3e-3 + 5e-3 * (vgb - 0.5) / (START - 0.5)))
+
+    # stress nodes, with higher peaks before enable that must not count
+    data = {"time": time}
+    data.update(dict.fromkeys(stress.COLUMNS, np.zeros_like(time)))
+    times = [0, ENABLE - 30e-9, ENABLE - 5e-9, ENABLE + 100e-9, ENABLE + 200e-9, ENABLE + RUN]
+    data["core_ga"] = np.interp(time, times, [0, 3.0, 0, 2.2, -1.7, 0])
+    data["bank_d2"] = np.interp(time, times, [0, -3.0, 0, -2.4, 2.0, 0])
+
+    data.update({"en": en, "cored": amplitude * np.sin(core_phase),
+                 "outd": 0.6 * amplitude * np.sin(3 * core_phase + 0.5), "vgb": vgb, "icore": icore,
+                 "m1_id": pulse_train(core_phase, 1.5 * np.pi, angles[0], 5e-3),
+                 "m2_id": pulse_train(core_phase, 0.5 * np.pi, angles[1], 4e-3)})
+    return data
 
 
-@pytest.mark.parametrize("envelope_tau, vgb_tau, expected", [
-    (40e-9, 20e-9, 40 * np.log(1 / ONE_DB)),  # envelope settles last, 88.8 ns
-    (30e-9, 30e-9, 20 + 30 * np.log(1.3 / 0.05)),  # vgb settles last, 117.7 ns
+def vgb_time(vgb_tau):
+    return DELAY + vgb_tau * np.log((START - 0.5) / 0.05)
+
+
+def frequency_time(tau):
+    # the final value is the mean over the last 100 ns, still a little above FO
+    final = SHIFT * tau * (np.exp(-(RUN - 100e-9) / tau) - np.exp(-RUN / tau)) / 100e-9
+    return tau * np.log(SHIFT / (final + 100e-6 * (1 + final)))
+
+
+@pytest.mark.parametrize("envelope_tau, vgb_tau, frequency_tau, last", [
+    (40e-9, 20e-9, 10e-9, "wake_envelope_ns"),  # 88.8 ns against 77.8 and 34.0
+    (30e-9, 30e-9, 10e-9, "wake_vgb_ns"),  # 106.7 ns against 66.6 and 34.0
+    (40e-9, 20e-9, 150e-9, "wake_frequency_ns"),  # 502 ns against 88.8 and 77.8
 ])
-def test_wake_time(envelope_tau, vgb_tau, expected):
-    assert wake.figures(wake_data(envelope_tau, vgb_tau))["wake_ns"] == pytest.approx(expected, abs=0.5)
+def test_wake_time_is_the_latest(envelope_tau, vgb_tau, frequency_tau, last):
+    figures = wake.figures(wake_data(envelope_tau, vgb_tau, frequency_tau))
+    assert figures["wake_envelope_ns"] == pytest.approx(1e9 * envelope_tau * np.log(1 / ONE_DB), abs=0.5)
+    assert figures["wake_vgb_ns"] == pytest.approx(1e9 * vgb_time(vgb_tau), abs=0.5)
+    assert figures["wake_frequency_ns"] == pytest.approx(1e9 * frequency_time(frequency_tau), abs=1)
+    assert figures["wake_ns"] == figures[last]
+    assert figures["wake_ns"] == max(figures[name] for name in ("wake_envelope_ns", "wake_vgb_ns",
+                                                                 "wake_frequency_ns"))
 
 
-def test_start_ratio_and_stress():
+@pytest.mark.parametrize("overshoot_db", [0, 3])
+def test_envelope_overshoot(overshoot_db):
+    figures = wake.figures(wake_data(10e-9, 20e-9, overshoot_db=overshoot_db))
+    assert figures["env_overshoot_db"] == pytest.approx(overshoot_db, abs=0.02)
+
+
+def test_start_ratio():
+    # 8 mA from 5 to 20 ns, then 3 mA + 5 mA exp(-t/30 ns) until vgb is down to 1.26 V, 90% of its start level
     figures = wake.figures(wake_data(40e-9, 30e-9))
-
-    # 8 mA from 5 to 20 ns, then 3 mA + 5 mA exp(-t/30 ns) until vgb is down to 1.62 V
-    fall = 30 * np.log(1.3 / 1.12)
-    charge = 8 * (DELAY * 1e9 - 5) + 3 * fall + 5 * 30 * (1 - 1.12 / 1.3)
+    fall = 30 * np.log(0.9 / 0.76)
+    charge = 8 * (DELAY * 1e9 - 5) + 3 * fall + 5 * 30 * (1 - 0.76 / 0.9)
     assert figures["start_ratio"] == pytest.approx(charge / (DELAY * 1e9 - 5 + fall) / 3, abs=0.01)
 
-    assert figures["stress_vgd_v"] == pytest.approx(2.2, abs=1e-3)
-    assert figures["stress_vds_v"] == pytest.approx(2.4, abs=1e-3)
+
+@pytest.mark.parametrize("angles", [(150, 130), (130, 150)])
+def test_conduction_takes_the_wider_device(angles):
+    assert wake.figures(wake_data(30e-9, 20e-9, angles=angles))["conduction_deg"] == pytest.approx(150, abs=0.5)
+
+
+def test_stress_after_enable():
+    figures = wake.figures(wake_data(30e-9, 20e-9))
+    assert figures["stress_core_vgd_v"] == pytest.approx(2.2, abs=1e-3)
+    assert figures["stress_core_vgs_v"] == pytest.approx(2.2, abs=1e-3)
+    assert figures["stress_switch_vds_v"] == pytest.approx(2.4, abs=1e-3)
+    assert figures["stress_var_v"] == 0
+
+
+@pytest.mark.parametrize("drift_ppm", [30, -30])
+def test_drifting_frequency_fails(drift_ppm):
+    with pytest.raises(MeasureError, match="still moves by [+-]30.0 ppm"):
+        wake.figures(wake_data(30e-9, 20e-9, drift_ppm=drift_ppm))
+
+
+def test_small_drift_passes():
+    assert wake.figures(wake_data(30e-9, 20e-9, drift_ppm=10))["wake_ns"] > 0
 
 
 def test_never_settles():
     data = wake_data(40e-9, 30e-9)
-    data["cored"] *= np.exp(data["time"] / 100e-9)
+    data["cored"] = data["cored"] * np.exp(data["time"] / 100e-9)
     with pytest.raises(MeasureError, match="envelope of cored never settles"):
         wake.figures(data)
 
@@ -60,10 +125,33 @@ def test_vgb_never_falls():
         wake.figures(data)
 
 
+def test_vgb_falls_before_the_window():
+    # a preset that rings down to 1.0 V before it settles at the start level
+    data = wake_data(40e-9, 30e-9)
+    after = data["time"] - ENABLE
+    data["vgb"] = data["vgb"] - 0.4 * np.exp(-((after - 2e-9) / 0.5e-9) ** 2)
+    with pytest.raises(MeasureError, match="within 5 ns of enable"):
+        wake.figures(data)
+
+
 def test_enable_never_rises():
     data = wake_data(40e-9, 30e-9)
     data["en"] = np.zeros_like(data["time"])
     with pytest.raises(MeasureError, match="en never rises"):
+        wake.figures(data)
+
+
+def test_dead_replica_fails():
+    data = wake_data(40e-9, 30e-9)
+    data["m2_id"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasureError, match="xcore.xm2 carries no drain current"):
+        wake.figures(data)
+
+
+def test_missing_stress_column_fails():
+    data = wake_data(40e-9, 30e-9)
+    del data["buffer_common"]
+    with pytest.raises(MeasureError, match="no stress column buffer_common"):
         wake.figures(data)
 
 
@@ -72,5 +160,14 @@ def test_command_line(tmp_path):
     result = run_cli("wake", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert list(figures) == ["wake_ns", "start_ratio", "stress_vgd_v", "stress_vds_v"]
+    assert list(figures) == ["wake_ns", "wake_envelope_ns", "wake_vgb_ns", "wake_frequency_ns", "env_overshoot_db",
+                             "start_ratio", "conduction_deg"] + [row[0] for row in stress.FIGURES]
     assert figures["wake_ns"] == pytest.approx(40 * np.log(1 / ONE_DB), abs=0.5)
+    assert figures["conduction_deg"] == pytest.approx(150, abs=0.5)
+
+
+def test_command_line_drifting_record_fails(tmp_path):
+    write_wrdata(tmp_path / "wake.txt", wake_data(40e-9, 20e-9, frequency_tau=600e-9, shortest=3e-12))
+    result = run_cli("wake", tmp_path / "wake.txt")
+    assert (result.returncode, result.stdout) == (1, "")
+    assert result.stderr.startswith("error: output frequency still moves by")

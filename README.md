@@ -38,8 +38,8 @@ All figures come from the schematic, in the sign-off run `signoff run signoff/re
 | lowest output frequency (tuning_low) | 2.4 GHz or less | 2.258 GHz | not measured | 2.369 GHz |
 | highest output frequency (tuning_high) | 2.4835 GHz or more | 2.626 GHz | not measured | 2.768 GHz |
 | least band overlap (tuning_overlap) | 10 MHz or more | 47 MHz | not measured | 72 MHz |
-| wake-up (wake_up; stretch 200 ns) | 400 ns or less | 181 ns | 848 ns, missed | 222 ns |
-| start current over class C (start_current) | 2 or more | 4.51 | 2.76 | 4.68 |
+| wake-up (wake_up; stretch 200 ns) | 400 ns or less | 1038 ns, missed | not measured | 911 ns, missed |
+| start current over class C (start_current) | 2 or more | 4.48 | not measured | 4.72 |
 | phase noise at 1 MHz, estimate (phase_noise; stretch -115 at tt) | -108 dBc/Hz or less | -117.4 | -117.7 | -117.5 |
 | fo spur (spur_fo) | -30 dBc or less | -37.1 | -39.0 | -37.6 |
 | 2fo spur (spur_2fo) | -30 dBc or less | -55.9 | -52.0 | -56.2 |
@@ -51,9 +51,9 @@ All figures come from the schematic, in the sign-off run `signoff run signoff/re
 | gate-bias overshoot after a vref step (loop_overshoot) | 20% or less | 1.0% | 4.1% | 1.8% |
 | envelope collapses after a vref step (loop_squegging) | 0 | 0 | 0 | 0 |
 
-The ss_cold misses share one cause, a collapse of the swing in the handover, described in `doc/failures.md`. The tune figures at ss_cold are not measured because the tune bench refuses a window whose output is not three times the core frequency.
+Wake-up waits for the output frequency as well as the envelope and vgb, and the frequency sets it. The envelope settles 181 ns after enable at tt and 222 ns at ff_hot, while the frequency approaches its final value with a time constant near 190 ns at tt and is within 100 ppm only after about 1 us. The ss_cold misses share one cause, a collapse of the swing in the handover, described in `doc/failures.md`. After the late restart the output frequency still moves by 42 ppm across the last 100 ns of the wake run, so the wake bench refuses the record and wake_up and start_current are not measured there. The tune figures at ss_cold are not measured because the tune bench refuses a window whose output is not three times the core frequency.
 
-The supply current includes the iref pin. Device stress has no row, and the benches print it: in steady class C at tt the core devices see up to 2.07 V drain to source and the varactors 0.49 V, while during the class-AB start they see up to 3.08 V gate to drain at tt and 3.34 V at ff_hot, with the varactors at 1.95 V and 2.08 V.
+The supply current includes the iref pin. Device stress has no row, and the benches print it: in steady class C at tt the core devices see up to 2.07 V drain to source and the varactors 0.49 V, while during the class-AB start they see up to 3.08 V gate to drain at tt and 3.34 V at ff_hot, with the varactors at 1.95 V and 2.08 V and the band switches at 3.16 V and 3.52 V gate to drain.
 
 ![Core and output waveforms at tt](doc/lo_waveforms.png)
 
@@ -107,15 +107,27 @@ Each bench under `benches/` is a plain ngspice deck around `resco_top`. It drive
 |---|---|---|
 | lo | ratio, fo_dbc, f2o_dbc, swing_mv, idd_ma, stress_* | 800 ns at code 3 and vtune 0.9 V, measured over the last 200 ns. idd includes the iref pin. |
 | tune | low_ghz, high_ghz, overlap_mhz | a wake-up at each of the 8 codes, vtune 0.2 V then 1.6 V, each measured over 100 ns |
-| wake | wake_ns, start_ratio, stress_* | enable at 50 ns, run for 1 us after it |
+| wake | wake_ns, env_overshoot_db, start_ratio, conduction_deg, stress_* | enable at 50 ns, run for 1.4 us after it, final values over the last 100 ns |
 | step | overshoot_pct, squeg_events | vref 0.9 V, down to 0.735 V at 500 ns, back up at 1000 ns |
 | pn | pn_1mhz_dbc | an estimate, from Leeson's formula (see below) |
 | sleep | idd_na | a wake, then 20 us of sleep, averaged over the last 10 us at 85 C, iref pin included |
 
-The stress figures are the peak gate-drain, drain-source and gate-source voltages of the two core devices (stress_m1_*, stress_m2_*) and the peak gate-to-well voltage of each varactor (stress_var_*).
+wake_ns is the latest of three times after enable, which the bench also prints: the envelope of cored within 1 dB of its final value (wake_envelope_ns), vgb within 10% (wake_vgb_ns), and the output frequency within 100 ppm (wake_frequency_ns). The frequency is a mean of outd's zero crossings over a sliding window of 8 core cycles. The bench refuses a record whose frequency still moves by 20 ppm or more across the final 100 ns, from a line fitted to those means. start_ratio is the mean core current from 5 ns after enable until vgb falls below 90% of its level at that time, over the final mean.
+
+conduction_deg is the angle of each core cycle over which a core device's drain current exceeds 5% of that cycle's peak, averaged over the final 100 ns, for the wider of the two devices. The currents come from a replica of each device in the deck, whose terminals follow the core's nodes through unity-gain sources, so the figure needs no device names and holds on an extracted netlist. The replicas' sizes must follow resco_core.
+
+The lo bench's stress figures are the peak gate-drain, drain-source and gate-source voltages of the two core devices (stress_m1_*, stress_m2_*) and the peak gate-to-well voltage of each varactor (stress_var_*). The wake bench takes its peaks from enable to the end of the run, by device group, from the device table in `measure/stress.py`. Each figure is the largest magnitude over the group's devices.
+
+| Group | Devices | Figures |
+|---|---|---|
+| core | xcore.xm1, xcore.xm2 | stress_core_vgd_v, stress_core_vgs_v, stress_core_vds_v |
+| switch | xbank.xm0 to xbank.xm2 | stress_switch_vgd_v, stress_switch_vgs_v, stress_switch_vds_v |
+| lo | xmix.xlo1, xmix.xlo2 | stress_lo_vgd_v, stress_lo_vgs_v, stress_lo_vds_v |
+| buffer | xbuf.xm1, xbuf.xm2 | stress_buffer_vgd_v, stress_buffer_vgs_v, stress_buffer_vds_v |
+| var | xvar.xva, xvar.xvb | stress_var_v, gate to well |
 
 The phase-noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The pn bench takes the swing and frequency from a transient, the loaded Q and parallel resistance from an .ac of the tank with the pair held off, and the pair's and tail's noise from a .noise of a second core biased at the class-C mean current. It applies Leeson's formula with no flicker corner and adds 20 log 3 for the tripling.
 
 ## Status
 
-This is the first circuit. The cells are first cuts on the schematic, with junction areas and estimated wire loads. Every row is met at tt, and the sign-off verdict is SIGNOFF OPEN. `signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification not built yet: the Verilog-A model, the band-select logic with its bench and flow, the drawn core and the four planted faults. Design failures met so far are in `doc/failures.md`, and the design review's findings with their tests in `doc/design_review.rst`.
+This is the first circuit. The cells are first cuts on the schematic, with junction areas and estimated wire loads. Every row but wake_up is met at tt, and the sign-off verdict is SIGNOFF OPEN. `signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification not built yet: the Verilog-A model, the band-select logic with its bench and flow, the drawn core and the four planted faults. Design failures met so far are in `doc/failures.md`, and the design review's findings with their tests in `doc/design_review.rst`.

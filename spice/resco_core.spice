@@ -1,22 +1,30 @@
 .subckt resco_core ta tb tail vgb enb boost vss
 
 * CROSS-COUPLED PAIR
-xm1 ta ga tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22   $ reaches the class-C current with its gates held near threshold
-xm2 tb gb tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* Wide fingers keep the peak overdrive small, so the current pulses stay near 140 degrees
+* for a gate swing of about 0.7 of the drain swing.
+xm1 ta ga tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=32 pd=212 ps=238   $ 5 um fingers
+xm2 tb gb tail vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=32 pd=212 ps=238
 
 * GATE DIVIDERS
-xcca tb ga sky130_fd_pr__cap_mim_m3_1 w=14 l=14    $ with cga and Cgs, gate swing about half the drain swing
-xccb ta gb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcca tb ga sky130_fd_pr__cap_mim_m3_1 w=21 l=21    $ with cga and Cgs, gate swing about 0.7 of the drain swing
+xccb ta gb sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xcga ga vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8     $ divider bottom
 xcgb gb vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xrba ga vgb vss sky130_fd_pr__res_high_po w=0.35 l=2.24   $ 3 kohm, gate pole above 60 MHz at ss_cold
+xrba ga vgb vss sky130_fd_pr__res_high_po w=0.35 l=2.24   $ 3 kohm, gate pole near 45 MHz
 xrbb gb vgb vss sky130_fd_pr__res_high_po w=0.35 l=2.24
 
-* TAIL
-xmt tail enb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74   $ about 70 ohm in class C, keeps the envelope pole stable
-xmts tail boost ntb vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ start tail, adds about 4 mA while the boost timer runs
-xmte ntb enb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9   $ cuts the start tail in sleep, when boost is high
-xct tail vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45   $ 4.1 pF, holds the tail in class C and turns its 2fo towards quadrature with the LO
+* CLASS-C TAIL
+* About 200 ohm lifts the tail node to 0.5 V in class C, which lowers the gate-drain
+* voltage by as much, and keeps the envelope pole in the left half plane.
+xrt1 tail ts vss sky130_fd_pr__res_high_po w=5.73 l=5.77   $ 400 ohm, two in parallel halve the current density
+xrt2 tail ts vss sky130_fd_pr__res_high_po w=5.73 l=5.77
+xmt ts enb vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=9.6 pd=63.5 ps=71.4   $ about 8 ohm on
+xct tail vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ 2.9 pF
+
+* START TAIL
+xmts tail boost ntb vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmte ntb enb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * KICK
 xck ta enb sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 75 fF, about 20 mV step on the tank when en rises

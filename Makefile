@@ -2,9 +2,12 @@ PYTHON ?= python3
 VENV := build/venv
 BENCH ?= lo
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := resco_detector resco_varactor
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test pytest signoff sim plots clean
+.PHONY: setup test pytest signoff signoff-cells sim plots layout clean
 
 setup: $(VENV)/.installed
 
@@ -13,14 +16,27 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# unit tests of the measurement code, then the whole sign-off
-test: pytest signoff
+# unit tests of the measurement code, then the whole sign-off and each drawn cell's
+test: pytest signoff signoff-cells
 
 pytest: setup
 	python3 -m pytest -q tests
 
 signoff: setup
 	signoff run signoff/resco.toml
+
+signoff-cells: layout
+	status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
+
+# every drawn cell's GDS, from its own script
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# Magic leaves no GDS when its script stops on an error, and exits 0 all the same.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -s $@
 
 # one bench at one corner, no mismatch samples
 sim: setup

@@ -1,0 +1,128 @@
+drc off
+snap internal
+load resco_varactor
+
+# HELPERS
+
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set b [box values]
+    move e [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
+    move n [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
+    select clear
+}
+
+proc mirror {name} {
+    select cell $name
+    sideways
+    select clear
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc via {level x y} {
+    set h [expr {$level == 3 ? 0.16 : ($level == 2 ? 0.14 : 0.13)}]
+    box [expr {$x - $h}]um [expr {$y - $h}]um [expr {$x + $h}]um [expr {$y + $h}]um
+    sky130::via${level}_draw
+}
+
+proc pin {name layer x y} {
+    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $name c $layer
+    port make
+}
+
+# PLACEMENT
+# The halves are mirror images about x = 0, the tank axis: ta, ga and xva on the left,
+# tb, gb and xvb on the right. Each varactor is an array of 200 units (8 columns, 25 rows)
+# in one guard ring, and each side's four coupling MIMs are one column with joined plates.
+# The gate stacks keep 1.34 um from the MIMs (capm.11). Guard rings carry m1 on two sides
+# only, because with all four the generator's corner contacts break the mcon spacing (ct.2).
+
+set xarray 14.61
+set xres 1.6
+set yres -0.6
+set xmim 44.5
+set xstack 26.9
+set pitch 2.95
+set row 4.18
+
+foreach {side array res mim} {-1 xva xrba xcca 1 xvb xrbb xccb} {
+    place $array sky130_fd_pr__cap_var_hvt [expr {$side * $xarray}] 0 w 2 l 0.35 nf 8 m 25 \
+        gshield 0 viagl 100 viagr 100
+    place $res sky130_fd_pr__res_high_po_0p35 [expr {$side * $xres}] $yres w 0.35 l 21 \
+        viagl 100 viagr 100
+    place $mim sky130_fd_pr__cap_mim_m3_1 [expr {$side * $xmim}] 0 w 30 l 30 nx 1 ny 4
+}
+foreach name {xvb xrbb xcca} { mirror $name }
+
+proc column {side j} { return [expr {$side * ($::xarray + ($j - 3.5) * $::pitch)}] }
+proc center {r} { return [expr {($r - 12) * $::row}] }
+
+# VTUNE
+# One strap a row joins the wells of both arrays across the axis. The units are drawn
+# without the generator's m1 shield over the gate, which adds about 13 fF of gate-to-well
+# capacitance a side, so each unit takes a via on each of its two taps.
+rect metal3 -0.4 [center 0] 0.4 [center 24]
+for {set r 0} {$r < 25} {incr r} {
+    set y [center $r]
+    rect metal2 [column -1 7] [expr {$y - 0.3}] [column 1 7] [expr {$y + 0.3}]
+    via 2 0 $y
+    foreach side {-1 1} {
+        for {set j 0} {$j < 8} {incr j} {
+            via 1 [expr {[column $side $j] - 0.515}] $y
+            via 1 [expr {[column $side $j] + 0.515}] $y
+        }
+    }
+}
+pin vtune metal3 0 [center 12]
+
+# GATES
+# A strap runs between each pair of rows and beyond the end rows, and takes both gate
+# contacts of every unit beside it. The strap 2.5 rows above the centre goes on to the
+# top of the gate resistor.
+foreach side {-1 1} {
+    for {set k 0} {$k <= 25} {incr k} {
+        set y [expr {($k - 12.5) * $row}]
+        set inner [expr {$k == 15 ? $side * $xres : [column $side 0] - $side * 0.3}]
+        rect metal2 [expr {$side * $xstack}] [expr {$y - 0.3}] $inner [expr {$y + 0.3}]
+        for {set j 0} {$j < 8} {incr j} {
+            set x [column $side $j]
+            set low [expr {$k == 0 ? $y : [center [expr {$k - 1}]] + 1.16}]
+            set high [expr {$k == 25 ? $y : [center $k] - 1.16}]
+            rect metal1 [expr {$x - 0.155}] [expr {min($low, $y - 0.13)}] [expr {$x + 0.155}] [expr {max($high, $y + 0.13)}]
+            via 1 $x $y
+        }
+        set x [expr {$side * $xstack}]
+        via 2 $x $y
+        via 3 $x $y
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    rect metal4 [expr {$side * 29.1}] -52.5 [expr {$side * 26.5}] 52.5
+    via 1 [expr {$side * $xres}] [expr {2.5 * $row}]
+}
+
+# VBV
+foreach side {-1 1} { via 1 [expr {$side * $xres}] -11.5 }
+rect metal2 [expr {-$xres}] -11.65 $xres -11.35
+pin vbv metal2 0 -11.5
+
+# VSS
+foreach side {-1 1} {
+    rect metal1 [expr {$side * 3.2}] -1.0 [expr {$side * 2.3}] 1.0
+}
+rect metal1 -0.9 -1.0 0.9 1.0
+pin vss metal1 [expr {-$xarray - 11.45}] 0
+
+# TANK PINS
+pin ta metal4 [expr {-$xmim - 15.67}] 0
+pin tb metal4 [expr {$xmim + 15.67}] 0
+
+select top cell
+gds write build/layout/resco_varactor.gds
+quit -noprompt

@@ -4,7 +4,7 @@ RESCO is a 2.4 GHz local-oscillator IP for a duty-cycled ISM radio on SKY130. A 
 
 The core starts in class AB with its gate bias vgb at vdd. A replica-biased peak detector and a five-transistor OTA close an amplitude loop that pulls vgb down into class C as the swing builds, then holds the swing at the level that vref sets. A timer holds a boost for the first 100 ns, which adds a start tail to the core and pulls vgb down onto a floor, so the handover does not wait for the OTA to slew. The start-up scheme follows the class-C VCO with a class-AB start and a 2fo-driven tripler in *Design of a class-C VCO using a frequency tripler to reach 17.8 to 19.19 GHz* (Tabriz Journal of Electrical Engineering, vol. 48, no. 4), abstract.
 
-Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. Nothing is drawn yet.
+Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. The detector and the varactor are drawn, and the other cells are not drawn yet.
 
 ## Block diagram
 
@@ -30,7 +30,7 @@ Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_m
 
 ## Results
 
-All figures come from the schematic, in the sign-off run `signoff run signoff/resco.toml` (the spec table in `build/signoff/resco/spec/table.md`). Nothing is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model does not exist yet. The phase-noise figures are estimates.
+All figures come from the schematic, in the sign-off run `signoff run signoff/resco.toml` (the spec table in `build/signoff/resco/spec/table.md`). resco.toml does not take the drawn cells yet, so no figure here comes from an extracted layout, and the Verilog-A model does not exist yet. The phase-noise figures are estimates.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -90,12 +90,13 @@ The two plots come from `make plots`, the lo bench at tt on the schematic, over 
 
 ## Running it
 
-The project needs these tools on the PATH: ngspice 45, make, Python 3.11 with venv, and `signoff`, the project's sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The project needs these tools on the PATH: ngspice 45, Magic 8.3 with the sky130A PDK under `$PDK_ROOT`, make, Python 3.11 with venv, and `signoff`, the project's sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine, each of these two commands does all of its own set-up (a virtual environment in `build/venv` with the packages in `requirements.txt`):
 
 - `make plots` runs the whole-circuit lo bench at tt and writes `doc/lo_waveforms.png` and `doc/lo_spectrum.png`.
-- `make test` runs the Python tests of the measurement code, then `signoff run signoff/resco.toml`.
+- `make test` runs the Python tests of the measurement code, then `signoff run signoff/resco.toml`, then builds the drawn cells and runs each one's own configuration.
+- `make layout` builds the GDS of every drawn cell into `build/layout/`.
 
 `make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner. CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 
@@ -115,6 +116,17 @@ Each bench under `benches/` is a plain ngspice deck around `resco_top`. It drive
 The stress figures are the peak gate-drain, drain-source and gate-source voltages of the two core devices (stress_m1_*, stress_m2_*) and the peak gate-to-well voltage of each varactor (stress_var_*).
 
 The phase-noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The pn bench takes the swing and frequency from a transient, the loaded Q and parallel resistance from an .ac of the tank with the pair held off, and the pair's and tail's noise from a .noise of a second core biased at the class-C mean current. It applies Leeson's formula with no flicker corner and adds 20 log 3 for the tripling.
+
+## Layout
+
+Each drawn cell is placed and wired by its own Tcl script under `layout/`, which drives Magic's device generators and writes `build/layout/CELL.gds`. The GDS is never committed. Each drawn cell also has a configuration of kind analog, `signoff/CELL.toml`, with the three corners of resco.limits.toml and one row on its own bench, simulated on the netlist that signoff extracts.
+
+| Cell | Layout | Bench | Row | Limit | tt | ss_cold | ff_hot | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| resco_detector | pair side by side in one orientation, gate side symmetric, 623 um2 | detector: slow amplitude ramp on ta and tb, vbpd from a replica | regulated_swing, peak differential swing at which vdet reaches 0.9 V | 600 to 1200 mV | 876 mV | 717 mV | 1067 mV | SIGNOFF PASS |
+| resco_varactor | two 200-unit arrays mirrored about the tank axis, 15277 um2 | varactor: .ac at 810 MHz, vtune 0.2 and 1.6 V | tuning_swing, differential capacitance swing | 290 fF or more | 331 fF | 298 fF | 358 fF | SIGNOFF OPEN |
+
+The varactor's LVS is open: its schematic gives each varactor as one instance with vm=200, which LVS does not multiply, while the layout has 200 units a side. With m=200 in place of vm=200 the schematic matches, and it simulates as the 200 drawn units do (the same capacitance and Q at 810 MHz).
 
 ## Status
 

@@ -4,14 +4,15 @@
 vdd vdd 0 {vdd}
 
 * CONTROL PINS
-* Each deck drives enp, vtp and vrp and sets band0_set to band2_set.
+* Each deck drives enp, vtp and vrp and sets band0_set to band2_set. The static pins
+* and the references are up from the start, as in a radio that powers up long before a wake.
 ren enp en 50
 rtn vtp vtune 1k
-vb0 b0p 0 pwl(0 0 2n {band0_set*vdd})
+vb0 b0p 0 {band0_set*vdd}
 rb0 b0p band0 1k
-vb1 b1p 0 pwl(0 0 2n {band1_set*vdd})
+vb1 b1p 0 {band1_set*vdd}
 rb1 b1p band1 1k
-vb2 b2p 0 pwl(0 0 2n {band2_set*vdd})
+vb2 b2p 0 {band2_set*vdd}
 rb2 b2p band2 1k
 
 * REFERENCES

@@ -5,8 +5,8 @@ lo: steady-state carrier, spurs, swing and supply current
 
 * STIMULUS
 ven enp 0 pwl(0 0 10n 0 10.2n {vdd})
-vtn vtp 0 pwl(0 0 2n {vtune_set})
-vrf vrp 0 pwl(0 0 2n 0.9)
+vtn vtp 0 {vtune_set}
+vrf vrp 0 0.9
 
 .control
 set wr_singlescale

@@ -6,7 +6,7 @@ tune: output frequency at every band code, vtune 0.2 and 1.6 V
 * STIMULUS
 ven enp 0 pwl(0 0 10n 0 10.2n {vdd})
 vtn vtp 0 pwl(0 0.2 401.7n 0.2 411.7n 1.6)
-vrf vrp 0 pwl(0 0 2n 0.9)
+vrf vrp 0 0.9
 
 .control
 set wr_singlescale

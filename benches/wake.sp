@@ -5,30 +5,30 @@ wake: enable to steady class C, start-up current, conduction angle and stress
 
 * STIMULUS
 ven enp 0 pwl(0 0 50n 0 50.2n {vdd})
-vtn vtp 0 pwl(0 0 2n {vtune_set})
-vrf vrp 0 pwl(0 0 2n 0.9)
+vtn vtp 0 {vtune_set}
+vrf vrp 0 0.9
 
 * CORE PAIR REPLICAS
 * Each replica follows a core device's drain, gate and source through ideal buffers, so its
-* current comes from the model on an extracted netlist too, and nothing in the IP is loaded.
+* channel current comes from the model on an extracted netlist too, and nothing in the IP is
+* loaded. The channel current is read, not the terminal current, because at 810 MHz the
+* junction and overlap capacitance of a 200 um device carries about a tenth of the peak.
 * Sizes must follow xm1 and xm2 in resco_core. The bodies sit on vss, which is ground here.
 * Under mismatch sampling a replica draws its own mismatch and tracks its device only in the mean.
 erg1 rg1 0 xdut.xcore.ga 0 1
 erd1 rd1 0 xdut.ta 0 1
 ers1 rs1 0 xdut.tail 0 1
-vid1 rd1 rdi1 0
-xrm1 rdi1 rg1 rs1 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xrm1 rd1 rg1 rs1 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=32 pd=212 ps=238
 erg2 rg2 0 xdut.xcore.gb 0 1
 erd2 rd2 0 xdut.tb 0 1
 ers2 rs2 0 xdut.tail 0 1
-vid2 rd2 rdi2 0
-xrm2 rdi2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xrm2 rd2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=32 pd=212 ps=238
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(en) v(xdut.ta) v(xdut.tb) v(xdut.vgb) v(xdut.tail) v(xdut.xcore.ga) v(xdut.xcore.gb) v(outp) v(outn) l.xdut.xlo.la#branch l.xdut.xlo.lb#branch vid1#branch vid2#branch
+save v(en) v(xdut.ta) v(xdut.tb) v(xdut.vgb) v(xdut.tail) v(xdut.xcore.ga) v(xdut.xcore.gb) v(outp) v(outn) l.xdut.xlo.la#branch l.xdut.xlo.lb#branch v(xdut.start) @m.xrm1.msky130_fd_pr__nfet_01v8[id] @m.xrm2.msky130_fd_pr__nfet_01v8[id]
 save v(xdut.xbank.d0) v(xdut.xbank.d1) v(xdut.xbank.d2) v(xdut.xbank.gate0) v(xdut.xbank.gate1) v(xdut.xbank.gate2) v(xdut.xbank.s0) v(xdut.xbank.s1) v(xdut.xbank.s2)
 save v(xdut.mp) v(xdut.mn) v(xdut.xmix.common) v(xdut.xbuf.common) v(xdut.xvar.ga) v(xdut.xvar.gb) v(vtune)
 
@@ -43,8 +43,9 @@ let cored = v(xdut.ta) - v(xdut.tb)
 let outd = v(outp) - v(outn)
 let vgb = v(xdut.vgb)
 let icore = -l.xdut.xlo.la#branch - l.xdut.xlo.lb#branch
-let m1_id = vid1#branch
-let m2_id = vid2#branch
+let start = v(xdut.start)
+let m1_id = @m.xrm1.msky130_fd_pr__nfet_01v8[id]
+let m2_id = @m.xrm2.msky130_fd_pr__nfet_01v8[id]
 
 * STRESS NODES
 let ta = v(xdut.ta)
@@ -71,6 +72,6 @@ let var_ga = v(xdut.xvar.ga)
 let var_gb = v(xdut.xvar.gb)
 let vtune = v(vtune)
 
-wrdata wake.txt en cored outd vgb icore m1_id m2_id ta tb tail core_ga core_gb bank_d0 bank_d1 bank_d2 bank_gate0 bank_gate1 bank_gate2 bank_s0 bank_s1 bank_s2 mp mn mix_common outp outn buffer_common var_ga var_gb vtune
+wrdata wake.txt en start cored outd vgb icore m1_id m2_id ta tb tail core_ga core_gb bank_d0 bank_d1 bank_d2 bank_gate0 bank_gate1 bank_gate2 bank_s0 bank_s1 bank_s2 mp mn mix_common outp outn buffer_common var_ga var_gb vtune
 .endc
 .end

@@ -7,7 +7,7 @@ from .signal import MIN_CYCLES, crossing_times, envelope, envelope_mean, settle_
 from .waveform import MeasureError, clip, mean, read_wrdata
 
 CURRENTS = {"xcore.xm1": "m1_id", "xcore.xm2": "m2_id"}  # drain currents of the core pair's replicas
-COLUMNS = ("en", "cored", "outd", "vgb", "icore") + tuple(CURRENTS.values()) + stress.COLUMNS
+COLUMNS = ("en", "start", "cored", "outd", "vgb", "icore") + tuple(CURRENTS.values()) + stress.COLUMNS
 FINAL = 100e-9  # final values are means over the end of the run
 ENVELOPE_DB = 1.0
 VGB_TOLERANCE = 0.1
@@ -16,7 +16,6 @@ DRIFT_PPM = 20  # largest move of the output frequency across the final window
 CORE_CYCLES = 8
 OUTPUT_CYCLES = 3 * CORE_CYCLES  # outd runs at three times the core
 KICK = 5e-9  # start-up current skips the kick and the charging of Ctail
-START_FALL = 0.9
 CONDUCTION_FRACTION = 0.05
 
 
@@ -84,15 +83,13 @@ def figures(data):
     vgb_settled = settle_time(t, v, vgb_final - margin, vgb_final + margin, "vgb")
     frequency_time = frequency_settled(time, data["outd"], enable)
 
-    # start-up current
-    start_level = np.interp(enable + KICK, time, vgb)
-    level = START_FALL * start_level
-    falls = crossing_times(t, v - level, direction=-1)
-    if len(falls) == 0:
-        raise MeasureError(f"vgb never falls below {level:.4g} V, 90% of its start level {start_level:.4g} V")
-    if falls[0] <= enable + KICK:
-        raise MeasureError(f"vgb falls below 90% of its start level within {KICK * 1e9:g} ns of enable, "
-                           "before the start-up window opens")
+    # start-up current, until the handover latch turns the start tail off
+    start = data["start"]
+    ends = crossing_times(*clip(time, start - start[0] / 2, enable, end), direction=-1) if start[0] > 0 else []
+    if len(ends) == 0:
+        raise MeasureError("start never falls through half its level at enable, so the handover never happens")
+    if ends[0] <= enable + KICK:
+        raise MeasureError(f"start falls within {KICK * 1e9:g} ns of enable, before the start-up window opens")
     final_current = mean(time, icore, end - FINAL, end)
     if final_current == 0:
         raise MeasureError("icore is zero at the end of the run")
@@ -107,7 +104,7 @@ def figures(data):
         "wake_vgb_ns": 1e9 * (vgb_settled - enable),
         "wake_frequency_ns": 1e9 * (frequency_time - enable),
         "env_overshoot_db": 20 * np.log10(np.max(peaks[awake]) / envelope_final),
-        "start_ratio": mean(time, icore, enable + KICK, falls[0]) / final_current,
+        "start_ratio": mean(time, icore, enable + KICK, ends[0]) / final_current,
         "conduction_deg": max(conduction),
     }
     result.update(stress.peaks(data, enable, end))

@@ -1,4 +1,4 @@
-.subckt resco_core ta tb tail vgb enb boost vss
+.subckt resco_core ta tb tail vgb enb start startb nstart vss
 
 * CROSS-COUPLED PAIR
 * Wide fingers keep the peak overdrive small, so the current pulses stay near 140 degrees
@@ -16,15 +16,18 @@ xrbb gb vgb vss sky130_fd_pr__res_high_po w=0.35 l=2.24
 
 * CLASS-C TAIL
 * About 200 ohm lifts the tail node to 0.5 V in class C, which lowers the gate-drain
-* voltage by as much, and keeps the envelope pole in the left half plane.
+* voltage by as much, and keeps the envelope pole in the left half plane. It joins when the
+* handover latch clears start, so that the start current is the start tail's alone.
 xrt1 tail ts vss sky130_fd_pr__res_high_po w=5.73 l=5.77   $ 400 ohm, two in parallel halve the current density
 xrt2 tail ts vss sky130_fd_pr__res_high_po w=5.73 l=5.77
-xmt ts enb vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=9.6 pd=63.5 ps=71.4   $ about 8 ohm on
+xmt ts startb vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=9.6 pd=63.5 ps=71.4   $ about 8 ohm on
 xct tail vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ 2.9 pF
 
 * START TAIL
-xmts tail boost ntb vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmte ntb enb vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* 125 copies of the 40 uA start diode in resco_bias give 5 mA, about 2.2 times the class-C
+* current. Being a current source, it also bounds the start swing near 1.2 V.
+xmts tail nstart nst vss sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 ad=36.25 as=38.5 pd=264.5 ps=280   $ 5 um fingers as the diode
+xmte nst start vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=9.6 pd=63.5 ps=71.4   $ about 10 ohm, cut by the latch
 
 * KICK
 xck ta enb sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 75 fF, about 20 mV step on the tank when en rises

@@ -1,11 +1,11 @@
 .subckt resco_top vdd vss en vtune band0 band1 band2 vref iref outp outn
 
 * BIAS AND ENABLE
-xbias en iref enb nbias boost vbpd vbrf vdd vss resco_bias
+xbias en iref enb enn nbias pb nstart vbpd vbrf vdd vss resco_bias
 
 * 810 MHZ TANK AND CORE
 xlo ta tb vdd resco_ind_lo
-xcore ta tb tail vgb enb boost vss resco_core
+xcore ta tb tail vgb enb start startb nstart vss resco_core
 * The varactor gates take their bias from vref, which stays up through sleep, so the
 * tuning needs no settling after a wake.
 xvar ta tb vtune vref vss resco_varactor
@@ -13,7 +13,7 @@ xbank ta tb band0 band1 band2 vref vdd vss resco_bandbank
 
 * AMPLITUDE LOOP
 xdet ta tb vdet vbpd vdd vss resco_detector
-xota vdet vref vgb nbias boost enb vdd vss resco_ota
+xota vdet vref vgb nbias pb vbpd enb enn start startb vdd vss resco_ota
 
 * TRIPLER AND BUFFER
 xmix ta tb tail mp mn vbrf vss resco_mixer

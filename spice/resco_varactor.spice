@@ -3,8 +3,8 @@
 * VARACTORS
 * The hvt device is used because its Q stays above 55 through the C-V transition at this
 * finger length, where the lvt device falls below 20.
-xva ga vtune vss sky130_fd_pr__cap_var_hvt w=2 l=0.35 vm=200   $ 1.36 pF at +0.7 V, swing of 0.34 pF differential after the coupling caps
-xvb gb vtune vss sky130_fd_pr__cap_var_hvt w=2 l=0.35 vm=200   $ matches xva
+xva ga vtune vss sky130_fd_pr__cap_var_hvt w=2 l=0.35 m=200   $ 1.36 pF at +0.7 V, swing of 0.34 pF differential after the coupling caps
+xvb gb vtune vss sky130_fd_pr__cap_var_hvt w=2 l=0.35 m=200   $ matches xva
 
 * COUPLING CAPS
 * Bottom plates face the tank so that their substrate parasitic stays off the gates.

@@ -9,6 +9,7 @@ ENABLE = 50e-9
 RUN = 1e-6  # record length after enable
 DELAY = 20e-9  # vgb holds at its start level this long after enable
 START = 1.4  # vgb start level after the preset
+HANDOVER = 30e-9  # the latch clears start this long after enable
 ONE_DB = 1 - 10 ** (-1 / 20)
 SHIFT = 3000e-6  # output frequency starts this far above its final value
 
@@ -42,7 +43,8 @@ def wake_data(envelope_tau, vgb_tau, frequency_tau=10e-9, overshoot_db=0.0, angl
     data["core_ga"] = np.interp(time, times, [0, 3.0, 0, 2.2, -1.7, 0])
     data["bank_d2"] = np.interp(time, times, [0, -3.0, 0, -2.4, 2.0, 0])
 
-    data.update({"en": en, "cored": amplitude * np.sin(core_phase),
+    start = np.interp(time, [0, ENABLE + HANDOVER - 50e-12, ENABLE + HANDOVER + 50e-12, 1], [1.8, 1.8, 0, 0])
+    data.update({"en": en, "start": start, "cored": amplitude * np.sin(core_phase),
                  "outd": 0.6 * amplitude * np.sin(3 * core_phase + 0.5), "vgb": vgb, "icore": icore,
                  "m1_id": pulse_train(core_phase, 1.5 * np.pi, angles[0], 5e-3),
                  "m2_id": pulse_train(core_phase, 0.5 * np.pi, angles[1], 4e-3)})
@@ -81,11 +83,10 @@ def test_envelope_overshoot(overshoot_db):
 
 
 def test_start_ratio():
-    # 8 mA from 5 to 20 ns, then 3 mA + 5 mA exp(-t/30 ns) until vgb is down to 1.26 V, 90% of its start level
+    # 8 mA from 5 to 20 ns, then 3 mA + 5 mA exp(-t/30 ns) until start falls at 30 ns, over 3 mA at the end
     figures = wake.figures(wake_data(40e-9, 30e-9))
-    fall = 30 * np.log(0.9 / 0.76)
-    charge = 8 * (DELAY * 1e9 - 5) + 3 * fall + 5 * 30 * (1 - 0.76 / 0.9)
-    assert figures["start_ratio"] == pytest.approx(charge / (DELAY * 1e9 - 5 + fall) / 3, abs=0.01)
+    charge = 8 * (DELAY * 1e9 - 5) + 3 * 10 + 5 * 30 * (1 - np.exp(-10 / 30))
+    assert figures["start_ratio"] == pytest.approx(charge / (HANDOVER * 1e9 - 5) / 3, abs=0.01)
 
 
 @pytest.mark.parametrize("angles", [(150, 130), (130, 150)])
@@ -118,18 +119,16 @@ def test_never_settles():
         wake.figures(data)
 
 
-def test_vgb_never_falls():
+def test_handover_never_happens():
     data = wake_data(40e-9, 30e-9)
-    data["vgb"] = np.full_like(data["time"], 1.8)
-    with pytest.raises(MeasureError, match="vgb never falls"):
+    data["start"] = np.full_like(data["time"], 1.8)
+    with pytest.raises(MeasureError, match="handover never happens"):
         wake.figures(data)
 
 
-def test_vgb_falls_before_the_window():
-    # a preset that rings down to 1.0 V before it settles at the start level
+def test_handover_before_the_window():
     data = wake_data(40e-9, 30e-9)
-    after = data["time"] - ENABLE
-    data["vgb"] = data["vgb"] - 0.4 * np.exp(-((after - 2e-9) / 0.5e-9) ** 2)
+    data["start"] = np.interp(data["time"], [0, ENABLE + 2e-9, ENABLE + 2.1e-9, 1], [1.8, 1.8, 0, 0])
     with pytest.raises(MeasureError, match="within 5 ns of enable"):
         wake.figures(data)
 

@@ -11,10 +11,10 @@ vrf vrp 0 0.9
 * TANK FIXTURE
 * The same cells as in resco_top with the pair held off (vgb at 0 V) and no loop, so .ac
 * sees the loaded tank without negative resistance.
-xbiasq en iref2 enbq ennq nbiasq pbq nstartq vbpdq vbrfq vdd 0 resco_bias
+xbiasq en iref2 vref enbq ennq vdd nbiasq pbq nstartq nbufq vbpdq vrefvq vbrfq vdd 0 resco_bias
 irf2 vdd iref2 20u
 xloq tqa tqb vdd resco_ind_lo
-xcoreq tqa tqb tailq 0 enbq 0 vdd 0 0 resco_core
+xcoreq tqa tqb tailq 0 enbq vdd 0 0 resco_core
 xvarq tqa tqb vtune vref 0 resco_varactor
 xbankq tqa tqb band0 band1 band2 vref vdd 0 resco_bandbank
 xdetq tqa tqb vdetq vbpdq vdd 0 resco_detector
@@ -30,7 +30,7 @@ vsnb vdd nb 0
 hna sna 0 vsna 1
 hnb snb 0 vsnb 1
 vgn vgn 0 dc 0.8 ac 1
-xcoren na nb tailn vgn vdd 0 vdd 0 0 resco_core
+xcoren na nb tailn vgn vdd vdd 0 0 resco_core
 
 .control
 set wr_singlescale

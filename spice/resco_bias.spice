@@ -1,4 +1,4 @@
-.subckt resco_bias en iref enb enn nbias pb nstart vbpd vbrf vdd vss
+.subckt resco_bias en iref vref enb enn startb nbias pb nstart nbuf vbpd vrefv vbrf vdd vss
 
 * ENABLE BUFFER
 xmi1p enn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ first stage, light load
@@ -7,12 +7,21 @@ xmi2p enb enn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd
 xmi2n enb enn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * MIRROR MASTER
-xmsw iref enb nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ opens iref in sleep
+* The iref switch is a low-threshold transmission gate because nbias sits near 0.85 V at ss
+* and 1.62 V, where an NMOS alone has no overdrive left and the pin rises into the bench
+* source's headroom.
+xmsw iref enb nbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ opens iref in sleep
+xmsq iref enn nbias vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmm nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit, 20 uA
 xmcn nbias enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds nbias in sleep
-* The mirror gates hold about 1 pF, which 20 uA alone would take some 30 ns to charge, so the
-* enable edge lifts nbias most of the way and the master diode settles the rest.
-xckn nbias enb sky130_fd_pr__cap_mim_m3_1 w=18 l=18   $ 0.66 pF kick
+
+* BIAS KICKS
+* 20 uA alone takes tens of ns to bring the mirror gates up at ss and 1.62 V. The enable
+* edges lift nbias and nstart, and pull pb down, to about 0.6 V from their sleep level, just
+* short of their working points at every corner, so that the diodes finish without overshoot.
+xkn nbias enb sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6   $ 0.12 pF against about 0.3 pF
+xkp enn pb sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF against about 0.25 pF
+xks nstart enb sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2   $ 0.25 pF against about 0.85 pF
 
 * PMOS MIRROR
 xmpn pb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA
@@ -20,11 +29,27 @@ xmpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xmpc pb enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pulls pb to vdd in sleep
 
 * START DIODE
-* The start tail is short-channel, as this diode is, so its gate holds a third of a pF and
-* the start current is up within a few ns of enable.
-xmsp nstart pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 40 uA
-xmsd nstart nstart vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one 5 um finger in 2.5 of the start tail
-xmsc nstart enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds nstart in sleep
+* The start tail has l=0.3, as this diode has, so its gate holds under 1 pF and the start
+* current is up within a few ns of enable, while it still holds its current down to 0.3 V.
+xmsp nsp pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ 100 uA
+xmss nstart startb nsp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cut by the handover latch, on the drain side to keep the mirror exact
+xmsd nstart nstart vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ one 5 um finger of the start tail's 60
+xmsc nstart startb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ turns the start tail off within 0.5 ns of the handover
+xmsn nstart enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds nstart in sleep
+
+* BUFFER MASTER
+* The buffer's 75-unit tail hangs on a master of its own, so nbias carries only small gates
+* and settles within a few ns of enable.
+xmbp nbuf pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 uA
+xmbd nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
+xmbc nbuf enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds nbuf in sleep
+
+* VREF FILTER
+* The varactor gates and the band switches see the tank's common-mode 2fo through their
+* bias resistors. Fed from vref directly they put some 30 mV of it on the pin at ff_hot, so
+* they take their bias from this filtered copy instead.
+xrvf vref vrefv vss sky130_fd_pr__res_high_po w=0.69 l=1.9   $ 1 kohm
+xcvf vrefv vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, 80 MHz with the resistor
 
 * DETECTOR REPLICA
 xmdn vbpd nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA

@@ -1,4 +1,4 @@
-.subckt resco_core ta tb tail vgb enb start startb nstart vss
+.subckt resco_core ta tb tail vgb enb startb nstart vss
 
 * CROSS-COUPLED PAIR
 * Wide fingers keep the peak overdrive small, so the current pulses stay near 140 degrees
@@ -24,10 +24,11 @@ xmt ts startb vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=9.6 pd
 xct tail vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ 2.9 pF
 
 * START TAIL
-* 125 copies of the 40 uA start diode in resco_bias give 5 mA, about 2.2 times the class-C
-* current. Being a current source, it also bounds the start swing near 1.2 V.
-xmts tail nstart nst vss sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=50 ad=36.25 as=38.5 pd=264.5 ps=280   $ 5 um fingers as the diode
-xmte nst start vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=9.6 pd=63.5 ps=71.4   $ about 10 ohm, cut by the latch
+* 66 copies of the 100 uA start diode in resco_bias give about 6.3 mA. At ss and 1.62 V the
+* tail node is still low in the first ns of the start, so this much is needed there to keep
+* the start current above twice the class-C current. The latch turns it off at its gate, in resco_bias,
+* because a source switch would take some 50 mV of its gate drive.
+xmts tail nstart vss vss sky130_fd_pr__nfet_01v8 w=330 l=0.3 nf=66 ad=47.85 as=50.75 pd=348.7 ps=368.8   $ 5 um fingers as the diode
 
 * KICK
 xck ta enb sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 75 fF, about 20 mV step on the tank when en rises

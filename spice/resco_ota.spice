@@ -11,40 +11,51 @@ xm5 ns nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xcc vgb vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42   $ 3.5 pF, with the gate networks a 3 MHz crossover
 
 * SLEEP HOLD
-* vgb waits at vref in sleep, below every start level, so the preset only pulls it up.
-xm8 vgb enn vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vgb waits at vdd in sleep, so the start tail has its headroom from the first ns and the
+* comparator pulls vgb down onto vrep.
+xm8 vgb enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE-BIAS REPLICA
-* One finger of the core pair over its share of the class-C tail. The loop below holds vgb
-* where the finger carries the reference current into fz: the start level while armed and
-* vdet is below vth, the class-C level once vdet passes vth, and only the floor after the
-* handover, when the pull-down is off and the pull-up alone keeps vgb off the floor.
-xmr1 rd vgb rs vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=0.725 as=0.8 pd=5.3 ps=5.95   $ one of the pair's 80 fingers
-xrr rs rsw vss sky130_fd_pr__res_high_po w=0.35 l=15.08   $ 16 kohm, the 200 ohm tail times 80
-xmr2 rsw enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmr3 rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr4 fz rd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr5 fz enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ keeps the pull-up off in sleep
-
-* REFERENCE CURRENTS
-xmf1 fz nbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 15 uA, floor, 1.2 mA in the pair
-xmf2 fz nbias nsr vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38   $ 24 uA more, class-C level, 3.1 mA at zero swing
-xmf3 nsr start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Ten fingers of the core pair, diode-connected over 9 kohm, give vrep, and the comparator
+* below holds vgb there. The pair's class-C gate bias sits below threshold, where a finger
+* carries about 0.5 uA. At 50 uA the replica runs at ten times that density, about 85 mV
+* higher, and its source sits as much below the 0.48 V class-C tail, so vrep lies within
+* 30 mV of the class-C level at every corner. While start is high the replica carries 60 uA
+* (start level) until vdet passes vth, then 50 uA (class-C level). After the handover it
+* carries 25 uA, which puts vrep between the level at which the core stops sustaining and
+* the class-C level, and only the floor pull-up is left.
+xmc1 vrep vrep csrc vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8 pd=53 ps=59.5   $ class-C replica
+xrc csrc vss vss sky130_fd_pr__res_high_po w=0.35 l=8.06   $ 9 kohm
+xmq1 vrep pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 25 uA, floor
+xmq2 nq pb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 35 uA more while start is high
+xmq3 vrep startb nq vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIRE PAIR
-* Below vth the pair adds 12.5 uA to the reference, which sets the start level.
-xmfa vdd vdet nfs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmfb fz vth nfs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmft nfs nbias nsr vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08   $ 12.5 uA, start level, 3.6 mA
+* Once vdet passes vth the pair takes 10 uA back out of vrep.
+xmfa vrep vdet nfs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfb vdd vth nfs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmft nfs nbias nsr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 uA
+xmf3 nsr start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BIAS COMPARATOR
+* fz rises when vgb is above vrep. Narrow long inputs under wide loads keep the input pair
+* in saturation with vgb near vdd at the start.
+xmg1 gd vgb ngs vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmg2 fz vrep ngs vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmg3 gd gd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xmg4 fz gd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xmg5 ngs nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA
+xmr5 fz enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ keeps the pull-ups off in sleep
 
 * PULL-UP AND PULL-DOWN
 * The strong pull-up serves the preset alone and leaves with start, because fz needs some
 * 20 ns to rise after the handover. The weak one holds the floor against the OTA.
-xmpu vgb fz npu vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74   $ about 600 uA at full drive
+xmpu vgb fz npu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32   $ about 1.4 mA at full drive, small gate so fz turns it off quickly
 xmpt npu startb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xmfl vgb fz vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 80 uA, four times the OTA's pull
-xmpd vgb nbias npd vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ 200 uA while armed
-xmps npd start vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpd vgb fz npd vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16   $ about 1.5 mA at full drive, vgb from vdd to vrep in a few ns
+xmps npd start npe vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ start is high in sleep too, so enb cuts it there
+xmpe npe enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FIRING THRESHOLD
 * vth sits 0.26 V above a replica of vdet at zero swing, about 65% of vdet's rise to vref.
@@ -56,15 +67,15 @@ xrvz vz vss vss sky130_fd_pr__res_high_po w=0.35 l=13.4   $ 14.3 kohm, 0.5 V at 
 * HANDOVER COMPARATOR
 xmca cx vdet ncs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcb over vref ncs vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcc cx cx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcd over cx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmct ncs nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA
+xmcc cx cx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ short, for a fast mirror node
+xmcd over cx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmct ncs nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 40 uA, trips within about 0.5 ns
 xmcr over enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HANDOVER LATCH
 * start is set in sleep and cleared the first time vdet passes vref.
 xmlp start enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmln start over vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmln start over vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ clears start and the start-tail switch gate within 0.5 ns
 xmk1 startb start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the class-C tail switch
 xmk2 startb start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk3 start startb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper

@@ -1,15 +1,15 @@
 .subckt resco_top vdd vss en vtune band0 band1 band2 vref iref outp outn
 
 * BIAS AND ENABLE
-xbias en iref enb enn nbias pb nstart vbpd vbrf vdd vss resco_bias
+xbias en iref vref enb enn startb nbias pb nstart nbuf vbpd vrefv vbrf vdd vss resco_bias
 
 * 810 MHZ TANK AND CORE
 xlo ta tb vdd resco_ind_lo
-xcore ta tb tail vgb enb start startb nstart vss resco_core
-* The varactor gates take their bias from vref, which stays up through sleep, so the
-* tuning needs no settling after a wake.
-xvar ta tb vtune vref vss resco_varactor
-xbank ta tb band0 band1 band2 vref vdd vss resco_bandbank
+xcore ta tb tail vgb enb startb nstart vss resco_core
+* The varactor gates and the off band switches take their bias from vref, which stays up
+* through sleep, so the tuning needs no settling after a wake.
+xvar ta tb vtune vrefv vss resco_varactor
+xbank ta tb band0 band1 band2 vrefv vdd vss resco_bandbank
 
 * AMPLITUDE LOOP
 xdet ta tb vdet vbpd vdd vss resco_detector
@@ -18,6 +18,6 @@ xota vdet vref vgb nbias pb vbpd enb enn start startb vdd vss resco_ota
 * TRIPLER AND BUFFER
 xmix ta tb tail mp mn vbrf vss resco_mixer
 xlmix mp mn vdd resco_ind_hi
-xbuf mp mn outp outn nbias vss resco_buffer
+xbuf mp mn outp outn nbuf vss resco_buffer
 xlout outp outn vdd resco_ind_hi
 .ends resco_top

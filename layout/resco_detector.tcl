@@ -39,8 +39,8 @@ proc pin {name layer x y} {
 
 # PLACEMENT
 # The gate side (MIMs and gate resistors) is symmetric about x = 0, and the pair keeps one
-# orientation. Each gate resistor is a serpentine of five 20 um segments whose gate end
-# lies beside its MIM, so that the long wire is on vbpd. Every m3 that is not a plate keeps
+# orientation. Each gate resistor is a serpentine of three 9.735 um segments whose gate
+# end lies beside its MIM, so that the long wire is on vbpd. Every m3 that is not a plate keeps
 # 1.34 um from the MIMs (capm.11), hence the gap between the vdet stack and xcdet.
 # Guard rings carry m1 on two sides only, because with all four the generator's corner
 # contacts break the mcon spacing (ct.2). The pair has no bottom gate contact, so that each
@@ -49,8 +49,8 @@ proc pin {name layer x y} {
 set xa -1.23
 set xb 1.23
 set yp -4.6
-set xr 8.945
-set yr -11.0
+set xr 8.115
+set yr -6.1
 set xc -1.9
 set yd -11.85
 set xq 4.55
@@ -60,8 +60,8 @@ set yq [expr {$yv - 6.15}]
 place xcda sky130_fd_pr__cap_mim_m3_1 -3.1 0 w 3.6 l 3.6
 place xcdb sky130_fd_pr__cap_mim_m3_1 3.1 0 w 3.6 l 3.6
 mirror xcdb
-place xrda sky130_fd_pr__res_high_po_0p35 -$xr $yr w 0.35 l 20 nx 5 viagl 100 viagr 100
-place xrdb sky130_fd_pr__res_high_po_0p35 $xr $yr w 0.35 l 20 nx 5 viagl 100 viagr 100
+place xrda sky130_fd_pr__res_high_po_0p35 -$xr $yr w 0.35 l 9.735 nx 3 viagl 100 viagr 100
+place xrdb sky130_fd_pr__res_high_po_0p35 $xr $yr w 0.35 l 9.735 nx 3 viagl 100 viagr 100
 place xmda sky130_fd_pr__pfet_01v8 $xa $yp w 2.5 l 0.5 nf 1 botc 0 viagl 100 viagr 100
 place xmdb sky130_fd_pr__pfet_01v8 $xb $yp w 2.5 l 0.5 nf 1 botc 0 viagl 100 viagr 100
 place xcdet sky130_fd_pr__cap_mim_m3_1 $xc $yd w 6 l 6
@@ -69,21 +69,21 @@ place xrbl sky130_fd_pr__res_high_po_0p35 $xq $yq w 0.35 l 10.3 nx 2 viagl 100 v
 
 # SERPENTINES
 
-proc segment {x k} { return [expr {$x + ($k - 3) * 0.83}] }
+proc segment {x k} { return [expr {$x + ($k - 2) * 0.83}] }
 proc jumper {x k y} {
     rect metal1 [expr {[segment $x $k] - 0.125}] [expr {$y - 0.15}] \
         [expr {[segment $x [expr {$k + 1}]] + 0.125}] [expr {$y + 0.15}]
 }
-set top [expr {$yr + 10.3}]
-set bottom [expr {$yr - 10.7}]
-foreach k {1 3} { jumper -$xr $k $top }
-foreach k {2 4} { jumper -$xr $k $bottom }
-foreach k {2 4} { jumper $xr $k $top }
-foreach k {1 3} { jumper $xr $k $bottom }
+set top [expr {$yr + 5.2}]
+set bottom [expr {$yr - 5.6}]
+jumper -$xr 1 $top
+jumper -$xr 2 $bottom
+jumper $xr 2 $top
+jumper $xr 1 $bottom
 rect metal1 [expr {$xq - 0.54}] [expr {$yq - 6.35}] [expr {$xq + 0.54}] [expr {$yq - 6.05}]
 
 # GATES
-foreach {x r k sign} [list $xa -$xr 5 -1 $xb $xr 1 1] {
+foreach {x r k sign} [list $xa -$xr 3 -1 $xb $xr 1 1] {
     set s [segment $r $k]
     via 1 $s 0
     via 2 $s 0
@@ -94,12 +94,12 @@ foreach {x r k sign} [list $xa -$xr 5 -1 $xb $xr 1 1] {
 }
 
 # VBPD
-set yb [expr {$yr - 13.8}]
-foreach s [list [segment -$xr 1] [segment $xr 5]] {
-    via 1 $s [expr {$yr - 11.5}]
-    rect metal2 [expr {$s - 0.15}] [expr {$yb - 0.15}] [expr {$s + 0.15}] [expr {$yr - 11.5}]
+set yb -24.8
+foreach s [list [segment -$xr 1] [segment $xr 3]] {
+    via 1 $s [expr {$yr - 6.4}]
+    rect metal2 [expr {$s - 0.15}] [expr {$yb - 0.15}] [expr {$s + 0.15}] [expr {$yr - 6.4}]
 }
-rect metal2 [segment -$xr 1] [expr {$yb - 0.15}] [segment $xr 5] [expr {$yb + 0.15}]
+rect metal2 [segment -$xr 1] [expr {$yb - 0.15}] [segment $xr 3] [expr {$yb + 0.15}]
 pin vbpd metal2 0 $yb
 
 # VDD
@@ -128,15 +128,15 @@ pin vdet metal1 [expr {$xb + 0.395}] $yv
 
 # VSS
 rect metal1 [expr {$xq + 0.29}] [expr {$yq + 6.35}] [expr {$xq + 1.1}] [expr {$yq + 6.65}]
-rect metal1 [expr {$xq + 1.2}] [expr {$yq - 1.0}] [expr {$xr - 2.4}] [expr {$yq + 1.0}]
+rect metal1 [expr {$xq + 1.2}] [expr {$yq - 1.0}] [expr {$xr - 1.57}] [expr {$yq + 1.0}]
 rect metal3 1.0 [expr {$yd - 4.35}] 1.4 [expr {$yd - 3.05}]
 via 2 1.2 [expr {$yd - 4.15}]
 via 1 1.2 [expr {$yd - 4.15}]
 rect metal1 1.2 [expr {$yd - 4.3}] [expr {$xq - 1.15}] [expr {$yd - 4.0}]
-set yg [expr {$yr - 13.0}]
-rect metal1 [expr {-$xr - 2.515}] [expr {$yg - 0.3}] [expr {$xr + 2.515}] $yg
-foreach x [list [expr {-$xr - 2.4}] [expr {$xr + 2.4}]] {
-    rect metal1 [expr {$x - 0.115}] [expr {$yg - 0.1}] [expr {$x + 0.115}] [expr {$yr - 12.5}]
+set yg -24.0
+rect metal1 [expr {-$xr - 1.685}] [expr {$yg - 0.3}] [expr {$xr + 1.685}] $yg
+foreach x [list [expr {-$xr - 1.57}] [expr {$xr + 1.57}]] {
+    rect metal1 [expr {$x - 0.115}] [expr {$yg - 0.1}] [expr {$x + 0.115}] [expr {$yr - 7.35}]
 }
 pin vss metal1 0 [expr {$yg - 0.15}]
 

@@ -45,8 +45,8 @@ proc pin {name layer x y} {
 # only, because with all four the generator's corner contacts break the mcon spacing (ct.2).
 
 set xarray 14.61
-set xres 1.6
-set yres -0.6
+set xres 1.43
+set yres -2.09
 set xmim 44.5
 set xstack 26.9
 set pitch 2.95
@@ -55,7 +55,7 @@ set row 4.18
 foreach {side array res mim} {-1 xva xrba xcca 1 xvb xrbb xccb} {
     place $array sky130_fd_pr__cap_var_hvt [expr {$side * $xarray}] 0 w 2 l 0.35 nf 8 m 25 \
         gshield 0 viagl 100 viagr 100
-    place $res sky130_fd_pr__res_high_po_0p35 [expr {$side * $xres}] $yres w 0.35 l 21 \
+    place $res sky130_fd_pr__res_high_po_0p69 [expr {$side * $xres}] $yres w 0.69 l 7.4 \
         viagl 100 viagr 100
     place $mim sky130_fd_pr__cap_mim_m3_1 [expr {$side * $xmim}] 0 w 30 l 30 nx 1 ny 4
 }
@@ -84,12 +84,12 @@ pin vtune metal3 0 [center 12]
 
 # GATES
 # A strap runs between each pair of rows and beyond the end rows, and takes both gate
-# contacts of every unit beside it. The strap 2.5 rows above the centre goes on to the
+# contacts of every unit beside it. The strap half a row above the centre goes on to the
 # top of the gate resistor.
 foreach side {-1 1} {
     for {set k 0} {$k <= 25} {incr k} {
         set y [expr {($k - 12.5) * $row}]
-        set inner [expr {$k == 15 ? $side * $xres : [column $side 0] - $side * 0.3}]
+        set inner [expr {$k == 13 ? $side * $xres : [column $side 0] - $side * 0.3}]
         rect metal2 [expr {$side * $xstack}] [expr {$y - 0.3}] $inner [expr {$y + 0.3}]
         for {set j 0} {$j < 8} {incr j} {
             set x [column $side $j]
@@ -104,13 +104,14 @@ foreach side {-1 1} {
         rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     }
     rect metal4 [expr {$side * 29.1}] -52.5 [expr {$side * 26.5}] 52.5
-    via 1 [expr {$side * $xres}] [expr {2.5 * $row}]
+    via 1 [expr {$side * $xres}] [expr {0.5 * $row}]
 }
 
 # VBV
-foreach side {-1 1} { via 1 [expr {$side * $xres}] -11.5 }
-rect metal2 [expr {-$xres}] -11.65 $xres -11.35
-pin vbv metal2 0 -11.5
+set yv [expr {-1.5 * $row}]
+foreach side {-1 1} { via 1 [expr {$side * $xres}] $yv }
+rect metal2 [expr {-$xres}] [expr {$yv - 0.15}] $xres [expr {$yv + 0.15}]
+pin vbv metal2 0 $yv
 
 # VSS
 foreach side {-1 1} {

@@ -2,46 +2,13 @@ drc off
 snap internal
 load resco_detector
 
-# HELPERS
-
-proc place {name device x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set b [box values]
-    move e [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
-    move n [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
-    select clear
-}
-
-proc mirror {name} {
-    select cell $name
-    sideways
-    select clear
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc via {level x y} {
-    set h [expr {$level == 3 ? 0.16 : ($level == 2 ? 0.14 : 0.13)}]
-    box [expr {$x - $h}]um [expr {$y - $h}]um [expr {$x + $h}]um [expr {$y + $h}]um
-    sky130::via${level}_draw
-}
-
-proc pin {name layer x y} {
-    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
-    label $name c $layer
-    port make
-}
+source layout/common.tcl
 
 # PLACEMENT
 # The gate side (MIMs and gate resistors) is symmetric about x = 0, and the pair keeps one
 # orientation. Each gate resistor is a serpentine of three 9.735 um segments whose gate
-# end lies beside its MIM, so that the long wire is on vbpd. Every m3 that is not a plate keeps
-# 1.34 um from the MIMs (capm.11), hence the gap between the vdet stack and xcdet.
+# end lies beside its MIM, so that the long wire is on vbpd. Every m3 that is not a plate
+# keeps 1.34 um from the MIMs (capm.11), hence the gap between the vdet stack and xcdet.
 # Guard rings carry m1 on two sides only, because with all four the generator's corner
 # contacts break the mcon spacing (ct.2). The pair has no bottom gate contact, so that each
 # drain can leave downwards on m1. xrbl is two 10.3 um segments in series.

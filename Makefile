@@ -4,7 +4,7 @@ BENCH ?= lo
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := resco_detector resco_varactor
+DRAWN := resco_detector resco_varactor resco_bandbank
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup test pytest signoff signoff-cells sim plots layout clean
@@ -32,7 +32,7 @@ signoff-cells: layout
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # Magic leaves no GDS when its script stops on an error, and exits 0 all the same.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1

@@ -4,7 +4,7 @@ RESCO is a 2.4 GHz local-oscillator IP for a duty-cycled ISM radio on SKY130. A 
 
 The core starts in class AB with its gate bias vgb at vdd. A replica-biased peak detector and a five-transistor OTA close an amplitude loop that pulls vgb down into class C as the swing builds, then holds the swing at the level that vref sets. A timer holds a boost for the first 100 ns, which adds a start tail to the core and pulls vgb down onto a floor, so the handover does not wait for the OTA to slew. The start-up scheme follows the class-C VCO with a class-AB start and a 2fo-driven tripler in *Design of a class-C VCO using a frequency tripler to reach 17.8 to 19.19 GHz* (Tabriz Journal of Electrical Engineering, vol. 48, no. 4), abstract.
 
-Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. The detector and the varactor are drawn, and the other cells are not drawn yet.
+Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. The detector, the varactor and the band bank are drawn, and the other cells are not drawn yet.
 
 ## Block diagram
 
@@ -135,10 +135,13 @@ Each drawn cell is placed and wired by its own Tcl script under `layout/`, which
 
 | Cell | Layout | Bench | Row | Limit | tt | ss_cold | ff_hot | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| resco_detector | pair side by side in one orientation, gate side symmetric, 623 um2 | detector: slow amplitude ramp on ta and tb, vbpd from a replica | regulated_swing, peak differential swing at which vdet reaches 0.9 V | 600 to 1200 mV | 876 mV | 717 mV | 1067 mV | SIGNOFF PASS |
-| resco_varactor | two 200-unit arrays mirrored about the tank axis, 15277 um2 | varactor: .ac at 810 MHz, vtune 0.2 and 1.6 V | tuning_swing, differential capacitance swing | 290 fF or more | 331 fF | 298 fF | 358 fF | SIGNOFF OPEN |
+| resco_detector | pair side by side in one orientation, gate side symmetric, 533 um2 | detector: slow amplitude ramp on ta and tb, vbpd from a replica | regulated_swing, peak differential swing at which vdet reaches 0.9 V | 600 to 1200 mV | 865 mV | 705 mV | 1059 mV | SIGNOFF PASS |
+| resco_varactor | two 200-unit arrays mirrored about the tank axis, 15277 um2 | varactor: .ac at 810 MHz, vtune 0.2 and 1.6 V | tuning_swing, differential capacitance swing | 290 fF or more | 331 fF | 298 fF | 358 fF | SIGNOFF PASS |
+| resco_bandbank | unit MIMs in one column a side inside a ring of dummies, fixed MIMs stacked on the axis, switches, bias resistors and drivers below, 14779 um2 | bandbank: .ac at 810 MHz, codes 0, 1, 2 and 4 | binary_weighting, capacitance step of code 4 over that of code 1 | 3.6 to 4.4 | 4.077 | 4.070 | 4.085 | SIGNOFF PASS |
 
-The varactor's LVS is open: its schematic gives each varactor as one instance with vm=200, which LVS does not multiply, while the layout has 200 units a side. With m=200 in place of vm=200 the schematic matches, and it simulates as the 200 drawn units do (the same capacitance and Q at 810 MHz).
+The band bank's 14 unit MIMs stand in two columns mirrored about the tank axis, the 4X cell nearest the switches and the 1X cell farthest, inside a ring of 22 dummy units. Every dummy has both plates on vss, so LVS drops it and the schematic lists none. The tank nodes run on m5 buses 2.8 um wide over the outer edge of each column, and the cell wires run on m4 down the gap between the columns, with a vss shield on the axis.
+
+The extracted bank adds capacitance on the tank. At code 0 and tt it presents 3.117 pF across ta and tb, against 2.894 pF on the schematic, mostly from the 0.1 fF/um2 that Magic adds between the plates of the two fixed MIMs. The 1X step is 124.8 fF (125.6 fF on the schematic). To keep the schematic's code-0 capacitance once resco.toml takes the drawn bank, xcfa and xcfb would shrink from 26.5 um to about 25.5 um a side.
 
 ## Status
 

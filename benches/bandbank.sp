@@ -48,9 +48,9 @@ let cband = imag(-vta#branch)/(2*pi*810e6)
 let step1_ff = (ac2.cband - ac1.cband)*1e15
 let step2_ff = (ac3.cband - ac1.cband)*1e15
 let step4_ff = (ac4.cband - ac1.cband)*1e15
-let fixed_pf = ac1.cband*1e12
+let code0_pf = ac1.cband*1e12
 let step_ratio = step4_ff/step1_ff
-echo "fixed_pf = $&fixed_pf"
+echo "code0_pf = $&code0_pf"
 echo "step1_ff = $&step1_ff"
 echo "step2_ff = $&step2_ff"
 echo "step4_ff = $&step4_ff"

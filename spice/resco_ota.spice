@@ -5,15 +5,16 @@ xm1 nx vref ns vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xm2 vgb vdet ns vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm3 nx nx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 vgb nx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5 ns nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA
+xm5 ns nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA, keeps xm1 in saturation at ss and 1.62 V
 
 * COMPENSATION
 xcc vgb vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42   $ 3.5 pF, with the gate networks a 3 MHz crossover
 
 * SLEEP HOLD
-* vgb waits at vdd in sleep, so the start tail has its headroom from the first ns and the
-* comparator pulls vgb down onto vrep.
-xm8 vgb enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vgb waits at vref in sleep, below every start level, so the preset pulls it up. At vdd
+* the tail node would float near 1.4 V in sleep and its fall at enable would kick the
+* mixer's RF node below ground.
+xm8 vgb enn vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE-BIAS REPLICA
 * Ten fingers of the core pair, diode-connected over 9 kohm, give vrep, and the comparator
@@ -45,14 +46,15 @@ xmg2 fz vrep ngs vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xmg3 gd gd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xmg4 fz gd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xmg5 ngs nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA
-xmr5 fz enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ keeps the pull-ups off in sleep
+xmr5 fz enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ fz starts low at enable, so the preset only pulls up
 
 * PULL-UP AND PULL-DOWN
 * The strong pull-up serves the preset alone and leaves with start, because fz needs some
 * 20 ns to rise after the handover. The weak one holds the floor against the OTA.
+xmpw npw enn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48   $ cuts both pull-ups in sleep
 xmpu vgb fz npu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32   $ about 1.4 mA at full drive, small gate so fz turns it off quickly
-xmpt npu startb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xmfl vgb fz vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 80 uA, four times the OTA's pull
+xmpt npu startb npw vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmfl vgb fz npw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 80 uA, four times the OTA's pull
 xmpd vgb fz npd vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16   $ about 1.5 mA at full drive, vgb from vdd to vrep in a few ns
 xmps npd start npe vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ start is high in sleep too, so enb cuts it there
 xmpe npe enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -7,11 +7,11 @@ xmi2p enb enn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd
 xmi2n enb enn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * MIRROR MASTER
-* The iref switch is a low-threshold transmission gate because nbias sits near 0.85 V at ss
-* and 1.62 V, where an NMOS alone has no overdrive left and the pin rises into the bench
-* source's headroom.
-xmsw iref enb nbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ opens iref in sleep
-xmsq iref enn nbias vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The iref switch is a transmission gate with a low-threshold NMOS because nbias sits near
+* 0.85 V at ss and 1.62 V, where a regular NMOS alone has no overdrive left and the pin rises
+* into the bench source's headroom.
+xmsw iref enb nbias vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32   $ opens iref in sleep, long to keep its leakage small at 85 C
+xmsq iref enn nbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmm nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit, 20 uA
 xmcn nbias enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds nbias in sleep
 

@@ -30,3 +30,17 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
+
+proc cuts {level x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    sky130::via${level}_draw
+}
+
+proc turn {name x y} {
+    select cell $name
+    clockwise 90
+    set b [box values]
+    move e [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
+    move n [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
+    select clear
+}

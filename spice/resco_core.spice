@@ -33,9 +33,4 @@ xmts tail nstart vss vss sky130_fd_pr__nfet_01v8 w=330 l=0.3 nf=66 ad=47.85 as=5
 * KICK
 xck ta enb sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 75 fF, about 20 mV step on the tank when en rises
 
-* WIRE ESTIMATES
-cwta ta vss 20f    $ wire estimate
-cwtb tb vss 20f    $ wire estimate
-cwtail tail vss 10f   $ wire estimate
-cwvgb vgb vss 10f  $ wire estimate
 .ends resco_core

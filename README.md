@@ -4,7 +4,7 @@ RESCO is a 2.4 GHz local-oscillator IP for a duty-cycled ISM radio on SKY130. A 
 
 The core starts in class AB with its gate bias vgb at vdd. A replica-biased peak detector and a five-transistor OTA close an amplitude loop that pulls vgb down into class C as the swing builds, then holds the swing at the level that vref sets. A timer holds a boost for the first 100 ns, which adds a start tail to the core and pulls vgb down onto a floor, so the handover does not wait for the OTA to slew. The start-up scheme follows the class-C VCO with a class-AB start and a 2fo-driven tripler in *Design of a class-C VCO using a frequency tripler to reach 17.8 to 19.19 GHz* (Tabriz Journal of Electrical Engineering, vol. 48, no. 4), abstract.
 
-Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. The detector, the varactor and the band bank are drawn, and the other cells are not drawn yet.
+Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. The detector, the varactor, the band bank and the core are drawn, and the other cells are not drawn yet.
 
 ## Block diagram
 
@@ -77,7 +77,7 @@ The two plots come from `make plots`, the lo bench at tt on the schematic, over 
 
 | Cell | Contents |
 |---|---|
-| resco_core | cross-coupled NMOS pair with capacitive gate dividers and 3 kohm bias resistors to vgb, 12 um class-C tail, start tail switched by boost, 4.1 pF Ctail, kick capacitor from enb to ta |
+| resco_core | cross-coupled NMOS pair with capacitive gate dividers and 3 kohm bias resistors to vgb, 200 ohm poly class-C tail with its switch on startb, start tail on nstart, 2.9 pF Ctail, kick capacitor from enb to ta |
 | resco_varactor | cap_var_hvt pair, AC-coupled through 7.3 pF a side, gates biased from vref, wells on vtune |
 | resco_bandbank | three binary MIM-switch-MIM cells with their band drivers, and the fixed tank MIM |
 | resco_detector | two PMOS peak detector with AC-coupled gates biased at vbpd, 20 kohm and 75 fF load |
@@ -138,11 +138,25 @@ Each drawn cell is placed and wired by its own Tcl script under `layout/`, which
 | resco_detector | pair side by side in one orientation, gate side symmetric, 533 um2 | detector: slow amplitude ramp on ta and tb, vbpd from a replica | regulated_swing, peak differential swing at which vdet reaches 0.9 V | 600 to 1200 mV | 865 mV | 705 mV | 1059 mV | SIGNOFF PASS |
 | resco_varactor | two 200-unit arrays mirrored about the tank axis, 15277 um2 | varactor: .ac at 810 MHz, vtune 0.2 and 1.6 V | tuning_swing, differential capacitance swing | 290 fF or more | 331 fF | 298 fF | 358 fF | SIGNOFF PASS |
 | resco_bandbank | unit MIMs in one column a side inside a ring of dummies, fixed MIMs stacked on the axis, switches, bias resistors and drivers below, 14779 um2 | bandbank: .ac at 810 MHz, codes 0, 1, 2 and 4 | binary_weighting, capacitance step of code 4 over that of code 1 | 3.6 to 4.4 | 4.077 | 4.070 | 4.085 | SIGNOFF PASS |
+| resco_core | pair as a cross-quad, coupling MIMs stacked on the axis, tail stack below, 7644 um2 | core: .ac at 810 MHz into ta and tb held at vdd, vgb 1.1 V, class-C tail on | negative_conductance, differential small-signal conductance of the core | 3.75 mS or more | 4.68 mS | 4.35 mS | 5.19 mS | SIGNOFF PASS |
 
 The band bank's 14 unit MIMs stand in two columns mirrored about the tank axis, the 4X cell nearest the switches and the 1X cell farthest, inside a ring of 22 dummy units. Every dummy has both plates on vss, so LVS drops it and the schematic lists none. The tank nodes run on m5 buses 2.8 um wide over the outer edge of each column, and the cell wires run on m4 down the gap between the columns, with a vss shield on the axis.
 
 The extracted bank adds capacitance on the tank. At code 0 and tt it presents 3.117 pF across ta and tb, against 2.894 pF on the schematic, mostly from the 0.1 fF/um2 that Magic adds between the plates of the two fixed MIMs. The 1X step is 124.8 fF (125.6 fF on the schematic). To keep the schematic's code-0 capacitance once resco.toml takes the drawn bank, xcfa and xcfb would shrink from 26.5 um to about 25.5 um a side.
 
+The core's pair is a cross-quad of 20-finger halves, xm1 at top left and bottom right, xm2 at the other two corners, with the sources of both rows facing a shared tail plate in the middle. The upper row's drains run straight out to the tank buses, m5 strips at the outer edges of the cell, and the lower row's drains cross once in two m4 lanes below the quad. The gate halves meet across the middle on m2, with one crossing on m1 at the axis. The coupling MIMs are stacked on the axis, so each tank node reaches one top plate and each gate one bottom plate from its own side. Below the quad follow the start tail, Ctail as two columns of two 19 um units, and the class-C resistors with their switch.
+
+The core's schematic no longer carries its four ideal wire estimates (20 fF on ta and tb, 10 fF on tail and vgb), because LVS cannot match ideal elements. Until resco.toml takes the drawn core, the whole-circuit runs on the schematic therefore see the core without wire loads. The extracted core adds the following wiring capacitance at tt (sums over every coupling that Magic reports, with the part to vss).
+
+| Net | Total | To vss | Main part |
+|---|---|---|---|
+| ta | 120.2 fF | 20.1 fF | 39.8 fF to gb across xccb, 46.4 fF to tail, 4.6 fF to enb across xck |
+| tb | 115.2 fF | 19.0 fF | 39.9 fF to ga across xcca, 46.3 fF to tail |
+| tail | 343.4 fF | 221.4 fF | mostly across the plates of Ctail |
+| vgb | 11.3 fF | 6.0 fF | 2.6 fF to each gate |
+
+Without the kick capacitor's 4.6 fF, ta and tb differ by 0.4 fF. The 0.1 fF/um2 that Magic adds between the plates of xcca and xccb raises each coupling capacitor by about 4%, and the negative conductance at vgb 1.1 V is about 3% below the schematic's (4.84, 4.52 and 5.37 mS). Ctail is one variable at the top of `layout/resco_core.tcl`, drawn as four units of half its side, so it can grow up to 60 um a side without other changes.
+
 ## Status
 
-This is the first circuit. The cells are first cuts on the schematic, with junction areas and estimated wire loads. Every row but wake_up is met at tt, and the sign-off verdict is SIGNOFF OPEN. `signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification not built yet: the Verilog-A model, the band-select logic with its bench and flow, the drawn core and the four planted faults. Design failures met so far are in `doc/failures.md`, and the design review's findings with their tests in `doc/design_review.rst`.
+This is the first circuit. The cells are first cuts on the schematic, with junction areas and estimated wire loads. Every row but wake_up is met at tt, and the sign-off verdict is SIGNOFF OPEN. `signoff/pending` lists every row that is not met yet with its best figure, and every part of the specification not built yet: the Verilog-A model, the band-select logic with its bench and flow, the drawn OTA and the four planted faults. Design failures met so far are in `doc/failures.md`, and the design review's findings with their tests in `doc/design_review.rst`.

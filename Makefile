@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := resco_detector resco_varactor resco_bandbank resco_core
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test pytest signoff signoff-cells sim plots layout clean
+.PHONY: setup test pytest signoff signoff-cells sim plots layout extracted crossings clean
 
 setup: $(VENV)/.installed
 
@@ -22,7 +22,7 @@ test: pytest signoff signoff-cells
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup extracted
 	signoff run signoff/resco.toml
 
 signoff-cells: layout
@@ -38,12 +38,20 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
 
+# the drawn cells as the whole-circuit benches simulate them
+extracted: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/layout/%.gds layout/merge_parallel.py
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $* > build/extracted/$*.log 2>&1 || (cat build/extracted/$*.log; exit 1)
+	python3 layout/merge_parallel.py build/extracted/$*.spice $@
+
 # one bench at one corner, no mismatch samples
-sim: setup
+sim: setup extracted
 	signoff sim signoff/resco.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # whole-circuit lo bench at tt and the datasheet plots
-plots: setup
+plots: setup extracted
 	signoff sim signoff/resco.toml lo --corner tt --samples 0
 	python3 -m measure.plot build/signoff/resco.sim.lo/spec/lo/tt/lo.txt doc
 

@@ -1,4 +1,4 @@
-.subckt resco_bias en iref vref enb enn startb nbias pb nstart nbuf vbpd vrefv vbrf vdd vss
+.subckt resco_bias en iref vref enb enn startb nbias pb nstart nbuf vbpd vrefv vdd vss
 
 * ENABLE BUFFER
 xmi1p enn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ first stage, light load
@@ -37,11 +37,12 @@ xmsd nstart nstart vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=
 xmsc nstart startb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ turns the start tail off within 0.5 ns of the handover
 xmsn nstart enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds nstart in sleep
 
-* BUFFER MASTER
-* The buffer's 75-unit tail hangs on a master of its own, so nbias carries only small gates
-* and settles within a few ns of enable.
-xmbp nbuf pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 uA
-xmbd nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit
+* OUTPUT-PATH MASTER
+* The buffer's tail and the mixer's sink, 135 units between them, hang on a master of their
+* own, so nbias carries only small gates and settles within a few ns of enable. It runs at
+* 100 uA, five units, so that nbuf comes up within about 15 ns.
+xmbp nbuf pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ 100 uA
+xmbd nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16   $ five units
 xmbc nbuf enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds nbuf in sleep
 
 * VREF FILTER
@@ -55,11 +56,6 @@ xcvf vrefv vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, 80 MHz with th
 xmdn vbpd nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA
 xmdr vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ detector PMOS scaled by 1.6, same density
 xmdc vbpd enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ detector off in sleep
-
-* RF DEVICE REPLICA
-xmrp vbrf pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 uA
-xmrr vbrf vbrf vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ one finger of the mixer RF device, 1 to 38
-xmrc vbrf enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds vbrf in sleep
 
 * WIRE ESTIMATES
 cwnb nbias vss 10f   $ wire estimate

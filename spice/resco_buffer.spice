@@ -8,8 +8,8 @@ xm2 outn mn common vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 p
 xmt common nbias vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=75 ad=22.04 as=22.04 pd=174 ps=174   $ 75 mirror units of 20 uA, 1.5 mA
 
 * LOAD TRIM
-xtp outp vss sky130_fd_pr__cap_mim_m3_1 w=16.88 l=16.88   $ centres the outp-outn tank at 2.44 GHz with resco_ind_hi and 200 fF per side
-xtn outn vss sky130_fd_pr__cap_mim_m3_1 w=16.88 l=16.88   $ matches xtp
+xtp outp vss sky130_fd_pr__cap_mim_m3_1 w=17.33 l=17.33   $ centres the outp-outn tank at 2.44 GHz with resco_ind_hi and 200 fF per side
+xtn outn vss sky130_fd_pr__cap_mim_m3_1 w=17.33 l=17.33   $ matches xtp
 
 * WIRE ESTIMATES
 cwop outp vss 10f   $ wire estimate

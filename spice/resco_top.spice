@@ -1,7 +1,7 @@
 .subckt resco_top vdd vss en vtune band0 band1 band2 vref iref outp outn
 
 * BIAS AND ENABLE
-xbias en iref vref enb enn startb nbias pb nstart nbuf vbpd vrefv vbrf vdd vss resco_bias
+xbias en iref vref enb enn startb nbias pb nstart nbuf vbpd vrefv vdd vss resco_bias
 
 * 810 MHZ TANK AND CORE
 xlo ta tb vdd resco_ind_lo
@@ -16,7 +16,7 @@ xdet ta tb vdet vbpd vdd vss resco_detector
 xota vdet vref vgb nbias pb vbpd enb enn start startb vdd vss resco_ota
 
 * TRIPLER AND BUFFER
-xmix ta tb tail mp mn vbrf vss resco_mixer
+xmix ta tb tail mp mn nbuf enb vdd vss resco_mixer
 xlmix mp mn vdd resco_ind_hi
 xbuf mp mn outp outn nbuf vss resco_buffer
 xlout outp outn vdd resco_ind_hi

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first circuit, with its cause and the fix that went in. Figures come from the schematic at the corner named.
+Each entry is a failure met while building the circuit, with its cause and the fix that went in. Figures come from the schematic at the corner named unless an entry says otherwise.
 
 ## Detector held the swing at 0.74 V
 
@@ -44,10 +44,92 @@ Each entry is a failure met while building the first circuit, with its cause and
 - **Cause:** the varactor's coupling capacitors discharge from vbv through its bias resistors with a time constant near 1 us after enable falls, and the supply delivers that charge. The static leakage was 44 nA.
 - **Fix:** none in the circuit. The sleep bench now sleeps for 20 us and averages the last 10 us, which is what a duty-cycled radio sees between packets.
 
-## Core collapses in the handover at ss_cold (open)
+## Core collapses in the handover at ss_cold
 
-- **Failed:** at ss_cold the wake bench gives 848 ns against 400 ns. The swing dies about 25 ns after the boost ends and the core restarts about 600 ns after enable. The lo and tune benches at ss_cold see the same restart.
-- **Cause:** the boost pulls vgb onto the floor, which sits at 0.76 V at ss_cold, while the core stops sustaining below about 0.87 V there once the start tail is off. The floor's replica (one finger of the pair at 20 uA) does not track the sustain level across corners: it sits 0.01 V below that level at tt and 0.11 V below at ss_cold.
-- **Attempt 1:** the boost current was taken through the OTA's tail instead of pulling vgb directly. The small input devices cannot carry 240 uA, so vgb only reached 1.45 V when the timer ended, and wake-up became 570 ns at tt and 486 ns at ss_cold.
-- **Attempt 2:** the floor threshold was doubled to 40 uA. The core no longer died at ss_cold (544 ns), but the floor then sat above the class-C operating point at tt and ff_hot, so vgb was parked on it and the swing rose to 1.36 and 1.87 V. A 60 uA threshold put the floor above the reach of the replica's tail at ss_cold, so vgb stayed near vdd.
-- **Next:** the boost pull-down should stop on the swing rather than on a fixed floor, for example by steering it with a second pair on vdet and vref, and the floor should be set from the sustain condition at ss_cold. This is work for the corner stage.
+- **Failed:** at ss_cold the first circuit's wake bench gave 848 ns against 400 ns. The swing died about 25 ns after the boost ended and the core restarted about 600 ns after enable.
+- **Cause:** the boost pulled vgb onto a floor at 0.76 V while the core stopped sustaining below about 0.87 V once the start tail was off. The floor's replica (one finger at 20 uA over a scaled MOS tail) did not track the sustain level across corners.
+- **Attempts:** the boost through the OTA's tail (570 ns at tt), and floor thresholds of 40 and 60 uA (the floor then sat above the class-C point at tt and ff_hot).
+- **Fix:** the timer went. The handover is now closed-loop and happens once: a start tail mirrored from iref carries the start current while the class-C tail is off, a replica-referenced comparator presets vgb to the class-C level, and a latch swaps the tails when vdet first reaches vref. The floor is the same replica at 25 uA, between the sustain level and the class-C level at every corner. Wake-up is now 160 ns at tt, 199 ns at ss_cold and 106 ns at ff_hot.
+
+## The core stayed near class B
+
+- **Failed:** with the pair at 80 um and a 12 um switch tail, conduction was 177 degrees at tt. Widening the pair to 120 to 240 um alone gave 178 to 196 degrees.
+- **Cause:** the gate swing was too small against the span from 5% to full current, and the tail's 2fo ripple, in phase with the pulses, took a quarter of the gate swing.
+- **Fix:** a 200 um pair, a gate share of about 0.7 (21 um coupling MIM) and a 200 ohm poly tail, which lifts the tail node to 0.48 V and keeps the steady gate-drain voltage at ff_hot near 1.9 V. A larger tail capacitor (8.2 pF) was tried and widened the pulses at ff_hot (184 degrees), so Ctail stays at 2.9 pF. Conduction is now 156 to 158 degrees at the three corners.
+
+## The replica's terminal current overstated the conduction angle
+
+- **Failed:** the first conduction measurement gave 196 degrees where the channel current gave 158.
+- **Cause:** at 810 MHz the junction and overlap capacitance of a 200 um device carries about a tenth of its peak current, which stays above the 5% threshold.
+- **Fix:** the wake bench reads the replicas' channel current (`@m...[id]` of the bench's own replica devices).
+
+## The preset overshot and the envelope reached 10 dB
+
+- **Failed:** a strong pull-up on vgb, controlled from a slow mirror node, took vgb to 1.75 V in the first 10 ns at tt; the envelope reached 1.6 V against 0.86 V.
+- **Cause:** the sensing path lagged the 1 mA pull-up by several ns.
+- **Fix:** vgb is now held by a comparator against a diode-connected replica (vrep), whose output drives both a pull-up and a pull-down.
+
+## The current-sensing replica ran out of headroom at 1.62 V
+
+- **Failed:** at ss_cold vgb ran up to 1.5 V during the start while the replica never reached its reference current.
+- **Cause:** the replica's source sits at the tail level (0.5 V) and its drain hung from a PMOS diode, so at 1.62 V it was in triode; the series switches in its source added some 3 kohm.
+- **Fix:** the replica is diode-connected and fed by PMOS sources, and a comparator compares vgb with it.
+
+## The iref switch starved the bias at ss and 1.62 V
+
+- **Failed:** at ss_cold the iref pin sat at 1.46 V, the bench source lost its headroom and every mirror ran at about 60%.
+- **Cause:** the NMOS switch had its source at nbias (0.85 V) and its gate at 1.62 V, so it had no overdrive.
+- **Fix:** a transmission gate with a low-threshold NMOS, made long (l=0.5) to keep its leakage at 85 C small.
+
+## Slow bias lines at enable
+
+- **Failed:** the mirror gates, with the buffer's 75-unit tail on them, took 30 to 40 ns to come up at ss_cold, so the start tail was late; a 1 pF kick on nbias then overshot to 0.97 V and ran every mirror hot.
+- **Fix:** the buffer has a master of its own, nbias carries only small gates, and small kicks (0.1 to 0.25 pF) bring nbias, pb and nstart most of the way up.
+
+## The start tail lost current
+
+- **Failed:** the start tail gave 2.7 to 3.7 mA where its mirror ratio asks for 6 mA.
+- **Cause:** at l=0.15 its current fell by 30% at 0.3 V drain to source, and the series switch in its source took some 50 mV of gate drive.
+- **Fix:** l=0.3, and the latch cuts it at its gate (nstart) in resco_bias.
+
+## Sleep current through the pull-down
+
+- **Failed:** vgb sat at 0.2 V in sleep.
+- **Cause:** the latch holds start high in sleep, so the pull-down leg was on while the hold device pulled vgb up.
+- **Fix:** enb in series with the pull-down, and the pull-ups on a supply switch opened in sleep.
+
+## vgb sleeping at vdd kicked the mixer below ground
+
+- **Failed:** with vgb held at vdd in sleep, the output came up only 150 ns after enable.
+- **Cause:** the tail node floated near 1.4 V in sleep, and its fall at enable pulled the mixer's AC-coupled RF gate to -0.5 V, from where its 10 kohm bias recovered slowly.
+- **Fix:** vgb waits at vref in sleep, below every start level, and the preset pulls it up.
+
+## vref carried 30 mV of 2fo
+
+- **Failed:** at ff_hot the step bench saw vref ripple between 0.87 and 0.93 V and refused the record.
+- **Cause:** the tank's common-mode 2fo reaches vref through the varactor and band-switch bias resistors, and the bench's 1 kohm source impedance.
+- **Fix:** the varactor and bank take their bias from vrefv, a 1 kohm, 2 pF filtered copy of vref in resco_bias.
+
+## A faster OTA starved its input pair
+
+- **Failed:** with a 60 uA OTA tail the loop settled at ss_cold with vdet 60 mV below vref and the swing at 0.69 V.
+- **Cause:** the PMOS loads then needed 1.1 V, which left the vref-side input device in triode.
+- **Fix:** back to 20 uA. The faster OTA had not shortened the frequency settling anyway.
+
+## Envelope overshoot above the 3 dB target (open)
+
+- **Failed:** the envelope overshoots its final value by 5.4 dB at tt, 5.8 dB at ss_cold and 4.7 dB at ff_hot, against a design target of 3 dB. The start stress rows hold (2.22 V at most, at ff_hot).
+- **Cause:** with the 200 um pair at 2.5 to 3 times the class-C current, the envelope grows e-fold in about 1.2 to 1.5 ns, while the detector, the handover comparator and the latch take about 1.5 ns to turn the start tail off. The first circuit's plan assumed a 5 ns growth.
+- **Attempts:** a faster comparator and latch took the overshoot from 5.3 to 3.5 dB at tt, but at ss_cold the start ratio then fell below 2 because the start window shortened; a slower start tail missed the start ratio at ss_cold.
+- **Next:** a trip a little below vref, or a start tail that the fire pair halves at 65% of vdet's rise.
+
+## The band set moved below the band at ss_cold
+
+- **Failed:** after the pair grew to 200 um and its gate network to 21 um MIMs, the tune bench gave 2.450 GHz at the top of the band set at ss_cold, against 2.4835.
+- **Cause:** the larger pair and gate network add about 0.25 pF to the tank.
+- **Fix:** see the tune results; the fixed tank MIM is resized against the extracted cells.
+
+## The amplitude moves the frequency
+
+- **Seen:** the core frequency falls by about 10 MHz per volt of swing near 1 V at tt (more at ff_hot), from the varactor biased off the centre of its C-V transition and the core's nonlinear capacitance.
+- **Consequence:** 100 ppm of frequency needs the envelope within about 1% of its final value, so wake-up is set by the envelope's slow tail and by the bias nodes, not by the 1 dB window.

@@ -4,7 +4,7 @@ BENCH ?= lo
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := resco_detector resco_varactor resco_bandbank
+DRAWN := resco_detector resco_varactor resco_bandbank resco_ota
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup test pytest signoff signoff-cells sim plots layout clean

@@ -4,7 +4,7 @@ RESCO is a 2.4 GHz local-oscillator IP for a duty-cycled ISM radio on SKY130. A 
 
 The core starts in class AB with its gate bias vgb at vdd. A replica-biased peak detector and a five-transistor OTA close an amplitude loop that pulls vgb down into class C as the swing builds, then holds the swing at the level that vref sets. A timer holds a boost for the first 100 ns, which adds a start tail to the core and pulls vgb down onto a floor, so the handover does not wait for the OTA to slew. The start-up scheme follows the class-C VCO with a class-AB start and a 2fo-driven tripler in *Design of a class-C VCO using a frequency tripler to reach 17.8 to 19.19 GHz* (Tabriz Journal of Electrical Engineering, vol. 48, no. 4), abstract.
 
-Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. The detector, the varactor and the band bank are drawn, and the other cells are not drawn yet.
+Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. The detector, the varactor, the band bank and the OTA are drawn, and the other cells are not drawn yet.
 
 ## Block diagram
 
@@ -81,7 +81,7 @@ The two plots come from `make plots`, the lo bench at tt on the schematic, over 
 | resco_varactor | cap_var_hvt pair, AC-coupled through 7.3 pF a side, gates biased from vref, wells on vtune |
 | resco_bandbank | three binary MIM-switch-MIM cells with their band drivers, and the fixed tank MIM |
 | resco_detector | two PMOS peak detector with AC-coupled gates biased at vbpd, 20 kohm and 75 fF load |
-| resco_ota | five-transistor OTA with 11.9 pF compensation, boost pull-down, sleep hold at vdd and a replica floor on vgb |
+| resco_ota | five-transistor OTA with 3.5 pF compensation, sleep hold at vref, replica-referenced gate-bias comparator with pull-up and pull-down, fire pair, firing threshold, handover comparator and latch |
 | resco_mixer | LO pair on ta and tb, RF device AC-coupled from the tail and biased from vbrf, trim MIM at mp and mn |
 | resco_buffer | differential pair from mp and mn, 1.5 mA mirrored tail, trim MIM at outp and outn |
 | resco_bias | enable buffer, boost timer, iref master with its sleep switch, detector and RF-device replicas |
@@ -138,10 +138,22 @@ Each drawn cell is placed and wired by its own Tcl script under `layout/`, which
 | resco_detector | pair side by side in one orientation, gate side symmetric, 533 um2 | detector: slow amplitude ramp on ta and tb, vbpd from a replica | regulated_swing, peak differential swing at which vdet reaches 0.9 V | 600 to 1200 mV | 865 mV | 705 mV | 1059 mV | SIGNOFF PASS |
 | resco_varactor | two 200-unit arrays mirrored about the tank axis, 15277 um2 | varactor: .ac at 810 MHz, vtune 0.2 and 1.6 V | tuning_swing, differential capacitance swing | 290 fF or more | 331 fF | 298 fF | 358 fF | SIGNOFF PASS |
 | resco_bandbank | unit MIMs in one column a side inside a ring of dummies, fixed MIMs stacked on the axis, switches, bias resistors and drivers below, 14779 um2 | bandbank: .ac at 810 MHz, codes 0, 1, 2 and 4 | binary_weighting, capacitance step of code 4 over that of code 1 | 3.6 to 4.4 | 4.077 | 4.070 | 4.085 | SIGNOFF PASS |
+| resco_ota | input pair and mirror as ABBA halves, comparator pairs side by side in one orientation, latch set apart, resistors under the MIM, 3730 um2 | ota: vdet swept through vref after the handover, vgb held at 1.0 V | regulation_offset, vdet over vref at which the error amplifier's current into vgb is zero | -40 to 40 mV | -9.2 mV | -22.6 mV | -3.8 mV | SIGNOFF PASS |
 
 The band bank's 14 unit MIMs stand in two columns mirrored about the tank axis, the 4X cell nearest the switches and the 1X cell farthest, inside a ring of 22 dummy units. Every dummy has both plates on vss, so LVS drops it and the schematic lists none. The tank nodes run on m5 buses 2.8 um wide over the outer edge of each column, and the cell wires run on m4 down the gap between the columns, with a vss shield on the axis.
 
 The extracted bank adds capacitance on the tank. At code 0 and tt it presents 3.117 pF across ta and tb, against 2.894 pF on the schematic, mostly from the 0.1 fF/um2 that Magic adds between the plates of the two fixed MIMs. The 1X step is 124.8 fF (125.6 fF on the schematic). To keep the schematic's code-0 capacitance once resco.toml takes the drawn bank, xcfa and xcfb would shrink from 26.5 um to about 25.5 um a side.
+
+The OTA stands in two tiers of rows beside its compensation MIM, with vgb on the top plate and an m4 trunk to the amplifier, the bias comparator and the three switch drains. The input pair and its mirror are drawn as two halves each, so the extracted netlist holds 0.5 um and 1 um wide devices where the schematic has single 1 um and 2 um ones. The offset at ss_cold is -22.6 mV extracted against -31.1 mV on the schematic. Besides the MIM itself, the extracted vgb carries 172 fF, of which 153 fF is the parasitic that Magic adds between the MIM's plates.
+
+The ota bench also prints two figures that no row judges:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| error amplifier transconductance (gm_us) | 54.6 uS | 54.2 uS | 53.6 uS |
+| vdet over vref at which start falls, vdet rising at 0.1 V/us (trip_mv) | -42.3 mV | 19.6 mV | -134.3 mV |
+
+The schematic gives the same trip within 1 mV. The handover comparator therefore does not clear start near vref at tt and ff_hot. Its mirror is 0.15 um long, and over cannot fall below the tail node ncs, so xmln sits close to conduction before the trip. At ff_hot start already sags to 1.78 V with vdet 150 mV below vref.
 
 ## Status
 

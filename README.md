@@ -81,7 +81,7 @@ The two plots come from `make plots`, the lo bench at tt on the schematic, over 
 | resco_varactor | cap_var_hvt pair, AC-coupled through 7.3 pF a side, gates biased from vref, wells on vtune |
 | resco_bandbank | three binary MIM-switch-MIM cells with their band drivers, and the fixed tank MIM |
 | resco_detector | two PMOS peak detector with AC-coupled gates biased at vbpd, 20 kohm and 75 fF load |
-| resco_ota | five-transistor OTA with 11.9 pF compensation, boost pull-down, sleep hold at vdd and a replica floor on vgb |
+| resco_ota | five-transistor OTA with 3.5 pF compensation, sleep hold at vref, replica-referenced gate-bias comparator with pull-up and pull-down, fire pair, firing threshold, handover comparator and latch |
 | resco_mixer | LO pair on ta and tb, RF device AC-coupled from the tail and biased from vbrf, trim MIM at mp and mn |
 | resco_buffer | differential pair from mp and mn, 1.5 mA mirrored tail, trim MIM at outp and outn |
 | resco_bias | enable buffer, boost timer, iref master with its sleep switch, detector and RF-device replicas |

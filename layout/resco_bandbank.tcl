@@ -60,10 +60,12 @@ foreach y [list [height 0] [height 8]] {
 # FIXED CAPACITORS
 # Stacked on the axis, xcfa above xcfb, so that each tank node reaches one top plate and
 # one bottom plate from its own side.
-set yfb [expr {$top + 1.2 + 13.45}]
-set yfa [expr {$yfb + 28.1}]
-place xcfa sky130_fd_pr__cap_mim_m3_1 0 $yfa w 26.5 l 26.5
-place xcfb sky130_fd_pr__cap_mim_m3_1 0 $yfb w 26.5 l 26.5
+set fixed 23.9
+set fixhalf [expr {$fixed / 2}]
+set yfb [expr {$top + 1.4 + $fixhalf}]
+set yfa [expr {$yfb + $fixed + 1.6}]
+place xcfa sky130_fd_pr__cap_mim_m3_1 0 $yfa w $fixed l $fixed
+place xcfb sky130_fd_pr__cap_mim_m3_1 0 $yfb w $fixed l $fixed
 mirror xcfb
 
 # TANK
@@ -71,7 +73,7 @@ mirror xcfb
 # capacitors. via4 cannot sit on a via3 or a MIM contact, so it joins the units' bottom
 # plate strips between the rows, and the fixed capacitors' plates are widened on plain m4
 # to take it.
-set ytop [expr {$yfa + 13.05}]
+set ytop [expr {$yfa + $fixhalf - 0.2}]
 foreach side {-1 1} {
     set x [expr {$side * $xa}]
     rect metal4 [expr {$x + $side * 7.8}] [expr {[height 1] - 5.84}] [expr {$x + $side * 6.13}] [expr {[height 7] + 5.84}]
@@ -80,10 +82,10 @@ foreach side {-1 1} {
         rect via4 [expr {$x + $side * 7.65}] [expr {$y - 0.59}] [expr {$x + $side * 6.25}] [expr {$y + 0.59}]
     }
     rect metal5 [expr {$x + $side * 8.0}] [expr {[height 1] - 5.0}] [expr {$x + $side * 4.87}] $ytop
-    rect metal5 [expr {$x + $side * 8.0}] [expr {$yfb - 13.0}] [expr {$side * 14.0}] $ytop
+    rect metal5 [expr {$x + $side * 8.0}] [expr {$yfb - $fixhalf - 0.25}] [expr {$side * ($fixhalf + 0.75)}] $ytop
     foreach y [list $yfa $yfb] {
-        rect metal4 [expr {$side * 15.6}] [expr {$y - 12.6}] [expr {$side * 13.7}] [expr {$y + 12.6}]
-        rect via4 [expr {$side * 15.5}] [expr {$y - 12.5}] [expr {$side * 14.2}] [expr {$y + 12.5}]
+        rect metal4 [expr {$side * ($fixhalf + 2.35)}] [expr {$y - $fixhalf + 0.65}] [expr {$side * ($fixhalf + 0.45)}] [expr {$y + $fixhalf - 0.65}]
+        rect via4 [expr {$side * ($fixhalf + 2.25)}] [expr {$y - $fixhalf + 0.75}] [expr {$side * ($fixhalf + 0.95)}] [expr {$y + $fixhalf - 0.75}]
     }
 }
 
@@ -285,8 +287,8 @@ foreach side {-1 1} {
 }
 
 # PINS
-pin ta metal5 -16.4 [expr {$yfa + 12.0}]
-pin tb metal5 16.4 [expr {$yfa + 12.0}]
+pin ta metal5 -16.4 [expr {$yfa + $fixhalf - 1.0}]
+pin tb metal5 16.4 [expr {$yfa + $fixhalf - 1.0}]
 for {set k 0} {$k < 3} {incr k} {
     pin band$k metal1 [inverter $k 0] [expr {$yp - 0.5}]
 }

@@ -54,6 +54,6 @@ xrd2 d2 bandn2 vss sky130_fd_pr__res_high_po w=0.35 l=35.2   $ as xrd0
 xrs2 s2 bandn2 vss sky130_fd_pr__res_high_po w=0.35 l=35.2   $ as xrd0
 
 * FIXED TANK CAPACITANCE
-xcfa ta tb sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5   $ 1.42 pF, centres the band set near 815 MHz with the other blocks' loads
-xcfb tb ta sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5   $ as xcfa, plates swapped for symmetry
+xcfa ta tb sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9   $ 1.16 pF, centres the band set with the other blocks' extracted loads
+xcfb tb ta sky130_fd_pr__cap_mim_m3_1 w=23.9 l=23.9   $ as xcfa, plates swapped for symmetry
 .ends resco_bandbank

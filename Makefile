@@ -4,6 +4,7 @@ BENCH ?= lo
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python
 DRAWN := resco_detector resco_varactor resco_bandbank resco_core resco_ota
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -46,14 +47,20 @@ build/extracted/%.merged.spice: build/layout/%.gds layout/merge_parallel.py
 	signoff extract signoff/$*.toml $* > build/extracted/$*.log 2>&1 || (cat build/extracted/$*.log; exit 1)
 	python3 layout/merge_parallel.py build/extracted/$*.spice $@
 
+# the crossings of supply, temperature and passives, once outside CI (about 90 CPU minutes)
+crossings: setup extracted
+	signoff sim crossings/resco_crossings.toml wake step lo --samples 0 --out build/crossings/benches
+	signoff sim crossings/resco_crossings.toml tune --corner ss_passives_low,ff_passives_high --samples 0 --out build/crossings/tune
+
 # one bench at one corner, no mismatch samples
 sim: setup extracted
 	signoff sim signoff/resco.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# whole-circuit lo bench at tt and the datasheet plots
+# the lo and wake benches at tt and the drawn core, for the plots in doc/
 plots: setup extracted
-	signoff sim signoff/resco.toml lo --corner tt --samples 0
-	python3 -m measure.plot build/signoff/resco.sim.lo/spec/lo/tt/lo.txt doc
+	signoff sim signoff/resco.toml lo wake --corner tt --samples 0 --out build/plots
+	python3 -m measure.plot build/plots/spec/lo/tt/lo_2400.txt build/plots/spec/wake/tt/wake.txt doc
+	$(PYTHON_EXE) layout/picture.py build/layout/resco_core.gds doc/core_layout.png $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 clean:
 	rm -rf build

@@ -16,10 +16,11 @@ CODES = range(8)
 VTUNE = (0.2, 1.6)
 SURVEY_CODES = (2, 5)
 SURVEY_VTUNE = (0.9, 0.4, 1.4)
-STEP = 120e-9  # survey time at each vtune after the first
-SETTLE = 60e-9  # survey time left for the tank to settle after a vtune step
-FINAL_STOP = 600e-9
-FINAL_START = 380e-9  # records start here, so lo.figures takes its window from 400 ns on
+FIRST = 250e-9  # survey time at the first setting, measured over its last 70 ns
+STEP = 100e-9  # survey time at each vtune after the first
+SETTLE = 50e-9  # survey time left for the tank to settle after a vtune step
+FINAL_STOP = 500e-9
+FINAL_START = 280e-9  # records start here, so lo.figures takes its window from 300 ns on
 RERUNS = 1
 COLUMNS = ("outd", "cored", "idd") + stress.COLUMNS
 
@@ -129,15 +130,15 @@ def slope(parabola, vtune):
 # SEARCH
 
 def search(folder):
-    survey_stop = 300e-9 + STEP * (len(SURVEY_VTUNE) - 1)
-    low = simulate(folder, "survey_low", SURVEY_CODES[0], [(0, SURVEY_VTUNE[0])], 300e-9, 180e-9, ("cored",))
-    points = [(0, SURVEY_VTUNE[0])] + [(300e-9 + STEP * i, v) for i, v in enumerate(SURVEY_VTUNE[1:])]
-    high = simulate(folder, "survey_high", SURVEY_CODES[1], points, survey_stop, 180e-9, ("cored",))
-    high_code = [output_frequency(high, 200e-9, 300e-9)]
+    survey_stop = FIRST + STEP * (len(SURVEY_VTUNE) - 1)
+    low = simulate(folder, "survey_low", SURVEY_CODES[0], [(0, SURVEY_VTUNE[0])], FIRST, 150e-9, ("cored",))
+    points = [(0, SURVEY_VTUNE[0])] + [(FIRST + STEP * i, v) for i, v in enumerate(SURVEY_VTUNE[1:])]
+    high = simulate(folder, "survey_high", SURVEY_CODES[1], points, survey_stop, 150e-9, ("cored",))
+    high_code = [output_frequency(high, FIRST - 70e-9, FIRST)]
     for i in range(1, len(SURVEY_VTUNE)):
-        end = 300e-9 + STEP * i
+        end = FIRST + STEP * i
         high_code.append(output_frequency(high, end - STEP + SETTLE, end))
-    per_code, parabola = tuning_model(output_frequency(low, 200e-9, 300e-9), high_code)
+    per_code, parabola = tuning_model(output_frequency(low, FIRST - 70e-9, FIRST), high_code)
 
     results = {}
     for edge, target in EDGES.items():

@@ -6,8 +6,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from . import wake
 from .lo import COLUMNS, WINDOW
-from .signal import blackman_harris, frequency
+from .signal import blackman_harris, envelope, frequency, sliding_frequency
 from .waveform import MeasureError, clip, read_wrdata, resample
 
 
@@ -52,13 +53,41 @@ def plot_lo(data, folder):
     plt.close(figure)
 
 
+def plot_wake(data, folder):
+    time, enable = data["time"], wake.enable_time(data["time"], data["en"])
+    peak_times, peaks = envelope(time, data["cored"], "cored")
+    centres, means = sliding_frequency(*clip(time, data["outd"], enable, time[-1]), wake.OUTPUT_CYCLES, "outd")
+    final = np.mean(means[centres >= time[-1] - wake.FINAL])
+    shown = time <= enable + 600e-9
+
+    figure, axes = plt.subplots(3, 1, figsize=(6, 5.4), dpi=100, sharex=True)
+    after = (peak_times - enable) * 1e9
+    axes[0].plot(after[peak_times <= enable + 600e-9], peaks[peak_times <= enable + 600e-9])
+    axes[0].set_ylabel("core envelope (V)")
+    axes[1].plot((time[shown] - enable) * 1e9, data["vgb"][shown])
+    axes[1].set_ylabel("vgb (V)")
+    late = centres <= enable + 600e-9
+    axes[2].plot((centres[late] - enable) * 1e9, (means[late] / final - 1) * 1e6)
+    axes[2].axhline(100, color="grey", linestyle=":", linewidth=0.8)
+    axes[2].axhline(-100, color="grey", linestyle=":", linewidth=0.8)
+    axes[2].set_ylim(-1000, 1000)
+    axes[2].set_ylabel("frequency error (ppm)")
+    axes[2].set_xlabel("time after enable (ns)")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(folder) / "wake.png")
+    plt.close(figure)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m measure.plot LO_FILE FOLDER", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 -m measure.plot LO_FILE WAKE_FILE FOLDER", file=sys.stderr)
         return 2
     try:
-        plot_lo(read_wrdata(argv[0], COLUMNS), argv[1])
+        plot_lo(read_wrdata(argv[0], COLUMNS), argv[2])
+        plot_wake(read_wrdata(argv[1], ("en", "cored", "outd", "vgb")), argv[2])
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and the findings below changed it. This
-table records how the first transistor-level circuit answers each finding. Every result
-comes from the schematic, with the run named in the last column; runs at the corners other
-than tt are first figures, not a closed corner set.
+The plan was reviewed before any circuit existed, and its findings R1 to R8 changed it. A
+second review read the first transistor-level circuit and its revised plan, and added R9 to
+R19. The tables record how the circuit answers each finding and which run covers it. Rows
+R1 to R8 give the first circuit's figures, from the schematic. Rows R9 to R19 give the
+present circuit's, from `signoff sim` runs of one bench at one corner, with the detector,
+varactor, band bank, core and OTA extracted from their layouts unless a row says schematic.
+The sign-off run in CI judges every row again at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -75,3 +78,117 @@ than tt are first figures, not a closed corner set.
      - vref is fixed at 0.9 V and the OTA has low-threshold NMOS inputs. No separate
        range check was run; the step bench takes vref down to 0.735 V.
      - step bench at ss_cold: overshoot 4.1% and no squegging, met, so the OTA works with vref from 0.735 to 0.9 V at ss_cold.
+
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 33 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and its result
+   * - R9
+     - The first circuit's output was still 2900 ppm off 400 ns after enable, because the
+       start swing pumped the 20 kohm varactor and 100 kohm band-switch bias nodes, and
+       wake_ns did not look at the frequency.
+     - blocks wake_up
+     - wake_ns is the latest of the envelope within 1 dB, vgb within 10% and the output
+       frequency (8-cycle mean) within 100 ppm; the record is refused if the frequency
+       moves by 20 ppm or more across its final 100 ns. The varactor gates sit on 4 kohm
+       (35 ns) and the band switches on 36 kohm (40 ns), both fed from a filtered vref.
+     - wake bench: 235 ns at tt (extracted), 199 ns at ss_cold and 106 ns at ff_hot with the
+       schematic core and OTA. The frequency is the last of the three at every corner.
+   * - R10
+     - The core never reached class C (177 degrees at tt, up to 192 at the slow corners).
+     - misses the technique
+     - A 200 um pair, a gate share near 0.7 and a 200 ohm poly tail. The wake bench reads
+       each device's channel current from a replica that follows its nodes, and the
+       project row class_c holds 180 degrees.
+     - wake bench, conduction_deg: 170 degrees at tt extracted; 158, 156 and 158 degrees at
+       tt, ss_cold and ff_hot on the schematic core.
+   * - R11
+     - At the ends of the band set the fo spur reached -29.3 dBc and the swing 279 mV, and
+       the lo bench's fixed code hid it.
+     - blocks spur_fo
+     - The lo bench finds a code and vtune for 2.400 and 2.4835 GHz at every corner and
+       sample and reports the worse edge. The mixer's RF device is a common-gate stage fed
+       from the tail at its source, so its 2fo is in anti-phase with the LO peaks.
+     - lo bench: fo -43.6, -35.0 and -43.7 dBc, swing 698, 333 and 649 mV at tt, ss_cold and
+       ff_hot. The -40 dBc and 350 mV targets are missed at ss_cold; the rows hold.
+   * - R12
+     - The handover collapsed on the slow process at 1.62 V, cold and hot.
+     - blocks wake_up
+     - Closed-loop handover with no timer (R14 to R16), floor from a replica of the pair.
+     - wake bench at ss_cold: 199 ns; the ss 85 C 1.62 V crossing is in doc/crossings.md.
+   * - R13
+     - Start stress reached 3.08 V (tt) and 3.34 V (ff_hot) gate to drain, and 2.41 V
+       in steady state at ff_hot.
+     - lifetime
+     - Bounded start (current-source start tail), 200 ohm tail, stress rows by device
+       group in signoff/resco.toml.
+     - wake bench: largest start peak 2.22 V (core, ff_hot). lo bench: steady core
+       gate-drain 1.78 V at ff_hot. The band switches' steady 2.02 V at ff_hot is open
+       (signoff/pending).
+   * - R14
+     - A free class-AB start swings 2.2 to 2.9 V, faster than any pull-down.
+     - blocks R9, R13
+     - The start current comes from a start tail of 66 mirror units while the class-C
+       tail is off, vgb is preset to a replica's class-C level, and the latch swaps the
+       tails when vdet reaches vref.
+     - wake bench, start_ratio 3.0, 2.2, 3.3 and env_overshoot_db 5.4, 5.8, 4.7 at tt,
+       ss_cold, ff_hot (schematic). The 3 dB overshoot target is missed; see failures.md.
+   * - R15
+     - An always-armed pull-down fires on the step bench's 20% swing step.
+     - blocks loop_overshoot
+     - The latch disarms the preset comparator's pull-down and pull-up with the start
+       tail; after the handover only the floor pull-up and the OTA act on vgb.
+     - step bench: vgb overshoot 1.0% at tt, 1.0% at ss_cold, 1.5% at ff_hot (schematic),
+       no squegging.
+   * - R16
+     - One tail cannot give both the start current and a stable class C.
+     - blocks start_current
+     - Separate start tail on its own short-channel diode, cut at its gate by the latch;
+       the resistive class-C tail joins at the handover.
+     - wake bench start_ratio, above.
+   * - R17
+     - 150 degrees and a larger gate share raise the steady gate-drain voltage to 2.2 to
+       2.3 V at ff_hot.
+     - fights R13
+     - The 200 ohm tail lifts the tail node to 0.48 V.
+     - lo bench, stress_core_vgd_v 1.78 V at ff_hot.
+   * - R18
+     - Off band switches saw 2.2 to 2.45 V gate to drain and recovered in 110 ns.
+     - lifetime, blocks R9
+     - Off switches biased at mid-rail from vrefv through 36 kohm.
+     - lo bench, stress_switch_vgd_v: the off switches stay near 1.4 V; the on switches'
+       2.02 V at ff_hot is the supply on their gates (pending).
+   * - R19
+     - A three-trial SAR at each wake takes about 3.7 us.
+     - blocks wake_up once the search exists
+     - Retained code, one count per wake, full SAR only after reset.
+     - not built yet; listed in signoff/pending as band_search.
+
+Cases read from the plan
+------------------------
+
+Five cases were read from the plan and the specification without simulation. Each is
+answered below.
+
+1. The carrier still sliding at 400 ns. The first circuit had already replaced the slow
+   vbv node by a bias from vref, but the same symptom came from the pumped bias nodes
+   (R9). wake_ns now waits for the frequency, and the bias nodes are at 40 ns or less.
+2. The band search at each wake. Not built yet; the plan now keeps the code through sleep
+   and counts once per wake (R19).
+3. No row checking class C. The wake bench measures the conduction angle and the project
+   row class_c holds it at 180 degrees (R10).
+4. The swing hiding the band-edge loss. The lo bench now measures both band edges at every
+   corner and sample and reports the worse (R11).
+5. Sleep current cut by the bench rather than by enable. The iref switch is in resco_bias,
+   the bench's reference stays connected through sleep and its pin current counts in
+   idd_na; a planted fault (the switch's PMOS on the wrong enable phase) must fail the
+   sleep row.

@@ -116,6 +116,16 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **Cause:** the PMOS loads then needed 1.1 V, which left the vref-side input device in triode.
 - **Fix:** back to 20 uA. The faster OTA had not shortened the frequency settling anyway.
 
+## Start current below twice the class-C current at ss_cold (open)
+
+- **Failed:** with the drawn cells the wake bench gives a start ratio of 1.75 at ss_cold, against 2. The schematic gave 2.19.
+- **Cause:** at ss and 1.62 V the start phase lasts about 12 ns. vgb waits at vref (0.9 V) in sleep and the preset raises it to the class-C level (1.27 V) through three series PMOS, so for the first 3 to 5 ns the tail node is below 0.3 V and the start tail runs in triode. The drawn core's extra gate capacitance slows the rise further.
+- **Attempt 1:** 56 start-tail fingers: 1.68 at ss_cold on the schematic.
+- **Attempt 2:** 66 fingers: 2.19 on the schematic, 1.75 with the drawn cells.
+- **Attempt 3:** the start diode at 200 uA instead of 100 uA, so that nstart is up sooner: 1.44 with the drawn cells, because the faster start brought the handover sooner and the slow first ns weighed more.
+- **Also tried:** vgb held at vdd in sleep gave 2.26 on the schematic, but it needs the OTA's hold device redrawn as a PMOS, and with the earlier mixer it kicked the RF node below ground at enable.
+- **Next:** the vdd sleep hold in the drawn OTA, now that the common-gate mixer recovers from the tail's fall within a few ns.
+
 ## Envelope overshoot above the 3 dB target (open)
 
 - **Failed:** the envelope overshoots its final value by 5.4 dB at tt, 5.8 dB at ss_cold and 4.7 dB at ff_hot, against a design target of 3 dB. The start stress rows hold (2.22 V at most, at ff_hot).

@@ -14,6 +14,8 @@ vb2 b2p 0 {band2_set*vdd}
 rb2 b2p band2 1k
 vrf vrp 0 dc 0.9
 rrf vrp vref 1k
+* The low rail, as resco_bias makes it: 8% of vdd.
+vlo vlo 0 {0.08*vdd}
 
 * TANK DRIVE
 * The tank sits at vdd, where the inductor centre tap holds it, and is driven with 1 V
@@ -21,7 +23,7 @@ rrf vrp vref 1k
 vta ta 0 dc {vdd} ac 0.5
 vtb tb 0 dc {vdd} ac 0.5 180
 
-xdut ta tb band0 band1 band2 vref vdd 0 resco_bandbank
+xdut ta tb band0 band1 band2 vref vlo vdd 0 resco_bandbank
 
 .control
 option numdgt=8

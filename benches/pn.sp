@@ -11,12 +11,12 @@ vrf vrp 0 0.9
 * TANK FIXTURE
 * The same cells as in resco_top with the pair held off (vgb at 0 V) and no loop, so .ac
 * sees the loaded tank without negative resistance.
-xbiasq en iref2 vref enbq ennq vdd nbiasq pbq nstartq nbufq vbpdq vrefvq vdd 0 resco_bias
+xbiasq en iref2 vref enbq ennq vdd nbiasq pbq nstartq nbufq vbpdq vrefvq vloq vdd 0 resco_bias
 irf2 vdd iref2 20u
 xloq tqa tqb vdd resco_ind_lo
 xcoreq tqa tqb tailq 0 enbq vdd 0 0 resco_core
 xvarq tqa tqb vtune vref 0 resco_varactor
-xbankq tqa tqb band0 band1 band2 vref vdd 0 resco_bandbank
+xbankq tqa tqb band0 band1 band2 vref vloq vdd 0 resco_bandbank
 xdetq tqa tqb vdetq vbpdq vdd 0 resco_detector
 xmixq tqa tqb tailq mqp mqn nbufq enbq vdd 0 resco_mixer
 xlmixq mqp mqn vdd resco_ind_hi

@@ -194,6 +194,7 @@ foreach side {-1 1} {
 set yp -97.7
 set yn -99.78
 set column 2.8
+set yvlo [expr {$yn - 2.3}]
 proc inverter {bit stage} { return [expr {(3 * $bit + $stage - 4) * $::column}] }
 for {set k 0} {$k < 3} {incr k} {
     foreach {stage p n} {0 xpi xni 1 xpg xng 2 xpb xnb} {
@@ -214,8 +215,13 @@ for {set k 0} {$k < 3} {incr k} {
         set top [expr {$stage == 0 ? $ypc : $yp + 4.9}]
         rect metal2 [expr {$x + 0.265}] $yn [expr {$x + 0.525}] $top
 
-        # sources and rings
-        rect metal1 [expr {$x - 0.9}] [expr {$yn - 0.1}] [expr {$x - 0.3}] [expr {$yn + 0.1}]
+        # sources and rings: the bias inverter's nmos source goes down to the vlo line
+        if {$stage == 2} {
+            via 1 [expr {$x - 0.395}] $yn
+            rect metal2 [expr {$x - 0.525}] [expr {$yvlo - 0.15}] [expr {$x - 0.265}] $yn
+        } else {
+            rect metal1 [expr {$x - 0.9}] [expr {$yn - 0.1}] [expr {$x - 0.3}] [expr {$yn + 0.1}]
+        }
         if {$stage == 2} {
             via 1 [expr {$x - 0.395}] $ypc
             rect metal2 [expr {$x - 0.525}] $ypc [expr {$x - 0.265}] [expr {$yp + 5.8}]
@@ -238,6 +244,7 @@ for {set k 0} {$k < 3} {incr k} {
     }
 }
 set edge [expr {[inverter 2 2] + 1.3}]
+rect metal2 [expr {[inverter 0 2] - 0.525}] [expr {$yvlo - 0.15}] [expr {[inverter 2 2] - 0.265}] [expr {$yvlo + 0.15}]
 rect nwell -$edge [expr {$yp - 0.18}] $edge [expr {$yp + 4.01}]
 rect metal1 -$edge [expr {$yp + 4.0}] $edge [expr {$yp + 4.3}]
 rect metal1 -$edge [expr {$yn - 1.4}] $edge [expr {$yn - 1.1}]
@@ -293,6 +300,7 @@ for {set k 0} {$k < 3} {incr k} {
     pin band$k metal1 [inverter $k 0] [expr {$yp - 0.5}]
 }
 pin vref metal3 0 [expr {$yp + 5.8}]
+pin vlo metal2 [expr {[inverter 1 2] - 0.395}] $yvlo
 pin vdd metal1 0 [expr {$yp + 4.15}]
 pin vss metal1 0 [expr {$yn - 1.25}]
 

@@ -1,4 +1,4 @@
-.subckt resco_bias en iref vref enb enn startb nbias pb nstart nbuf vbpd vrefv vdd vss
+.subckt resco_bias en iref vref enb enn startb nbias pb nstart nbuf vbpd vrefv vlo vdd vss
 
 * ENABLE BUFFER
 xmi1p enn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ first stage, light load
@@ -51,6 +51,16 @@ xmbc nbuf enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * they take their bias from this filtered copy instead.
 xrvf vref vrefv vss sky130_fd_pr__res_high_po w=0.69 l=1.9   $ 1 kohm
 xcvf vrefv vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, 80 MHz with the resistor
+
+* BAND SWITCH LOW RAIL
+* An on band switch has its gate at vdd, so with its drain and source at ground it would see
+* the whole supply, 1.98 V at the top of the range, above the 1.95 V its model holds to.
+* The bank's bias inverters pull an on switch's drain and source to this rail instead, about
+* 8% of vdd, so the gate sees 0.92 vdd. No current flows out of the rail; the divider is
+* cut in sleep.
+xmvp vlt enn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cuts the divider in sleep, 16 uA through a few hundred ohms
+xrv1 vlt vlo vss sky130_fd_pr__res_high_po w=0.35 l=92   $ about 94 kohm
+xrv2 vlo vss vss sky130_fd_pr__res_high_po w=0.35 l=8   $ about 8 kohm, same width so the ratio holds over corners
 
 * DETECTOR REPLICA
 xmdn vbpd nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA

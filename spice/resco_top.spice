@@ -1,7 +1,7 @@
 .subckt resco_top vdd vss en vtune band0 band1 band2 vref iref outp outn
 
 * BIAS AND ENABLE
-xbias en iref vref enb enn startb nbias pb nstart nbuf vbpd vrefv vdd vss resco_bias
+xbias en iref vref enb enn startb nbias pb nstart nbuf vbpd vrefv vlo vdd vss resco_bias
 
 * 810 MHZ TANK AND CORE
 xlo ta tb vdd resco_ind_lo
@@ -9,7 +9,7 @@ xcore ta tb tail vgb enb startb nstart vss resco_core
 * The varactor gates and the off band switches take their bias from vref, which stays up
 * through sleep, so the tuning needs no settling after a wake.
 xvar ta tb vtune vrefv vss resco_varactor
-xbank ta tb band0 band1 band2 vrefv vdd vss resco_bandbank
+xbank ta tb band0 band1 band2 vrefv vlo vdd vss resco_bandbank
 
 * AMPLITUDE LOOP
 xdet ta tb vdet vbpd vdd vss resco_detector

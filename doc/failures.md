@@ -116,6 +116,12 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **Cause:** the PMOS loads then needed 1.1 V, which left the vref-side input device in triode.
 - **Fix:** back to 20 uA. The faster OTA had not shortened the frequency settling anyway.
 
+## On band switches saw the whole supply
+
+- **Failed:** the lo bench gave 2.02 V gate to source and gate to drain on the band switches at ff_hot (1.98 V), against the 1.95 V that the kit's 1.8 V models hold to.
+- **Cause:** an on switch had its gate at vdd and its drain and source pulled to ground by the bank's bias inverter, so it saw the supply itself plus some 40 mV of the tank's residual swing. The mid-rail bias of the off switches did not touch the on state.
+- **Fix:** the bias inverter's NMOS now pulls to vlo, a rail at about 8% of vdd from a divider in resco_bias that is cut in sleep. The on switch sees 1.85 V at ff_hot (lo bench, drawn bank). Its gate drive falls by 8%, which the switch's size covers. In sleep, with no divider current, the on switches still sit at the supply, as every logic gate does.
+
 ## Start current below twice the class-C current at ss_cold (open)
 
 - **Failed:** with the drawn cells the wake bench gives a start ratio of 1.75 at ss_cold, against 2. The schematic gave 2.19.

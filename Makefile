@@ -49,8 +49,10 @@ build/extracted/%.merged.spice: build/layout/%.gds layout/merge_parallel.py
 
 # the crossings of supply, temperature and passives, once outside CI (about 90 CPU minutes)
 crossings: setup extracted
-	signoff sim crossings/resco_crossings.toml wake step lo --samples 0 --out build/crossings/benches
-	signoff sim crossings/resco_crossings.toml tune --corner ss_passives_low,ff_passives_high --samples 0 --out build/crossings/tune
+	status=0; \
+	signoff sim crossings/resco_crossings.toml wake step lo --samples 0 --out build/crossings/benches || status=1; \
+	signoff sim crossings/resco_crossings.toml tune --corner ss_passives_low,ff_passives_high --samples 0 --out build/crossings/tune || status=1; \
+	exit $$status
 
 # one bench at one corner, no mismatch samples
 sim: setup extracted

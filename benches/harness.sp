@@ -29,3 +29,9 @@ clp outp 0 200f
 cln outn 0 200f
 
 xdut vdd 0 en vtune band0 band1 band2 vref iref outp outn resco_top
+
+* OPERATING POINT
+* The varactor gates start the operating-point search at vref. From a zero guess, Newton's
+* first step can throw them far enough that the kit varactor's log(cosh()) overflows and
+* ngspice prints an error before gmin stepping recovers (seen at ff with res and cap high).
+.nodeset v(xdut.xvar.ga)=0.9 v(xdut.xvar.gb)=0.9

@@ -131,9 +131,8 @@ Second review
      - lifetime
      - Bounded start (current-source start tail), 200 ohm tail, stress rows by device
        group in signoff/resco.toml.
-     - wake bench: largest start peak 2.22 V (core, ff_hot). lo bench: steady core
-       gate-drain 1.78 V at ff_hot. The band switches' steady 2.02 V at ff_hot is open
-       (signoff/pending).
+     - wake bench: largest start peak 2.25 V (core gate-drain, ff_hot). lo bench: steady
+       core gate-drain 1.78 V and band switch gate-source 1.85 V at ff_hot.
    * - R14
      - A free class-AB start swings 2.2 to 2.9 V, faster than any pull-down.
      - blocks R9, R13
@@ -164,9 +163,11 @@ Second review
    * - R18
      - Off band switches saw 2.2 to 2.45 V gate to drain and recovered in 110 ns.
      - lifetime, blocks R9
-     - Off switches biased at mid-rail from vrefv through 36 kohm.
-     - lo bench, stress_switch_vgd_v: the off switches stay near 1.4 V; the on switches'
-       2.02 V at ff_hot is the supply on their gates (pending).
+     - Off switches biased at mid-rail from vrefv through 36 kohm. On switches biased at
+       vlo, 8% of vdd, because with their drain and source at ground they saw the 1.98 V
+       supply plus the residual swing.
+     - lo bench, stress_switch_vgd_v: 1.67, 1.51 and 1.85 V at tt, ss_cold and ff_hot,
+       the on switches being the larger.
    * - R19
      - A three-trial SAR at each wake takes about 3.7 us.
      - blocks wake_up once the search exists

@@ -21,7 +21,7 @@ STEP = 100e-9  # survey time at each vtune after the first
 SETTLE = 50e-9  # survey time left for the tank to settle after a vtune step
 FINAL_STOP = 500e-9
 FINAL_START = 280e-9  # records start here, so lo.figures takes its window from 300 ns on
-RERUNS = 1
+RERUNS = 2  # the survey's model is least exact far from the survey codes
 COLUMNS = ("outd", "cored", "idd") + stress.COLUMNS
 
 SAVES = {

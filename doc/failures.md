@@ -122,6 +122,18 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **Cause:** an on switch had its gate at vdd and its drain and source pulled to ground by the bank's bias inverter, so it saw the supply itself plus some 40 mV of the tank's residual swing. The mid-rail bias of the off switches did not touch the on state.
 - **Fix:** the bias inverter's NMOS now pulls to vlo, a rail at about 8% of vdd from a divider in resco_bias that is cut in sleep. The on switch sees 1.85 V at ff_hot (lo bench, drawn bank). Its gate drive falls by 8%, which the switch's size covers. In sleep, with no divider current, the on switches still sit at the supply, as every logic gate does.
 
+## The varactor model overflowed in the operating point
+
+- **Failed:** at the ff_passives_high crossing (ff, 1.8 V, 27 C, res and cap high) the wake, step and lo runs printed "out of range for cosh" from the kit varactor and were refused.
+- **Cause:** from a zero initial guess, Newton's first step threw the varactor gate nodes far enough that the model's log(cosh()) charge term overflowed. Gmin stepping then found the right operating point, but the error stands in the log.
+- **Fix:** the harness gives the varactor gates a nodeset at vref, where they sit in every operating point. The operating point itself does not change.
+
+## The band-edge search missed the top edge by 5.7 MHz
+
+- **Failed:** at ff_passives_high the lo bench landed at 2.4778 GHz for the 2.4835 GHz edge after one correcting rerun, against a 5 MHz window.
+- **Cause:** the top edge needs code 0, the furthest from the two survey codes, where the survey's linear-in-code model is least exact, and one Newton step on vtune from the survey's parabola did not close the gap.
+- **Fix:** the search may rerun twice. The window stays at 5 MHz.
+
 ## Start current below twice the class-C current at ss_cold (open)
 
 - **Failed:** with the drawn cells the wake bench gives a start ratio of 1.75 at ss_cold, against 2. The schematic gave 2.19.

@@ -5,9 +5,9 @@ The plan was reviewed before any circuit existed, and its findings R1 to R8 chan
 second review read the first transistor-level circuit and its revised plan, and added R9 to
 R19. The tables record how the circuit answers each finding and which run covers it. Rows
 R1 to R8 give the first circuit's figures, from the schematic. Rows R9 to R19 give the
-present circuit's, from `signoff sim` runs of one bench at one corner, with the detector,
-varactor, band bank, core and OTA extracted from their layouts unless a row says schematic.
-The sign-off run in CI judges every row again at every corner.
+present circuit's, from a CI run of `signoff run signoff/resco.toml` with the detector,
+varactor, band bank, core and OTA extracted from their layouts, and from `make crossings`
+where a row names a crossing. The sign-off run in CI judges every row again at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -101,16 +101,17 @@ Second review
        frequency (8-cycle mean) within 100 ppm; the record is refused if the frequency
        moves by 20 ppm or more across its final 100 ns. The varactor gates sit on 4 kohm
        (35 ns) and the band switches on 36 kohm (40 ns), both fed from a filtered vref.
-     - wake bench: 235 ns at tt (extracted), 199 ns at ss_cold and 106 ns at ff_hot with the
-       schematic core and OTA. The frequency is the last of the three at every corner.
+     - wake bench: 235, 44 and 251 ns at tt, ss_cold and ff_hot, and 43 to 396 ns at the
+       crossings. The frequency is the last of the three at every corner.
    * - R10
      - The core never reached class C (177 degrees at tt, up to 192 at the slow corners).
      - misses the technique
      - A 200 um pair, a gate share near 0.7 and a 200 ohm poly tail. The wake bench reads
        each device's channel current from a replica that follows its nodes, and the
        project row class_c holds 180 degrees.
-     - wake bench, conduction_deg: 170 degrees at tt extracted; 158, 156 and 158 degrees at
-       tt, ss_cold and ff_hot on the schematic core.
+     - wake bench, conduction_deg: 171.0, 167.8 and 171.7 degrees at tt, ss_cold and
+       ff_hot. The crossings reach 184.3 degrees at ff, 1.62 V, 85 C and 181.6 at ff with the
+       passives high, which stand in signoff/pending.
    * - R11
      - At the ends of the band set the fo spur reached -29.3 dBc and the swing 279 mV, and
        the lo bench's fixed code hid it.
@@ -118,13 +119,16 @@ Second review
      - The lo bench finds a code and vtune for 2.400 and 2.4835 GHz at every corner and
        sample and reports the worse edge. The mixer's RF device is a common-gate stage fed
        from the tail at its source, so its 2fo is in anti-phase with the LO peaks.
-     - lo bench: fo -43.6, -35.0 and -43.7 dBc, swing 698, 333 and 649 mV at tt, ss_cold and
-       ff_hot. The -40 dBc and 350 mV targets are missed at ss_cold; the rows hold.
+     - lo bench: fo -43.6, -35.0 and -43.8 dBc, swing 698, 333 and 650 mV at tt, ss_cold and
+       ff_hot, and -43.2 dBc and 636 mV at worst in the 8 mismatch samples. The -40 dBc and
+       350 mV targets are missed at ss_cold and at the ff passives-high crossing; the rows
+       hold.
    * - R12
      - The handover collapsed on the slow process at 1.62 V, cold and hot.
      - blocks wake_up
      - Closed-loop handover with no timer (R14 to R16), floor from a replica of the pair.
-     - wake bench at ss_cold: 199 ns; the ss 85 C 1.62 V crossing is in doc/crossings.md.
+     - wake bench: 44 ns at ss_cold, and 295 ns at the ss, 1.62 V, 85 C crossing
+       (doc/crossings.md).
    * - R13
      - Start stress reached 3.08 V (tt) and 3.34 V (ff_hot) gate to drain, and 2.41 V
        in steady state at ff_hot.
@@ -138,16 +142,17 @@ Second review
      - blocks R9, R13
      - The start current comes from a start tail of 66 mirror units while the class-C
        tail is off, vgb is preset to a replica's class-C level, and the latch swaps the
-       tails when vdet reaches vref.
-     - wake bench, start_ratio 3.0, 2.2, 3.3 and env_overshoot_db 5.4, 5.8, 4.7 at tt,
-       ss_cold, ff_hot (schematic). The 3 dB overshoot target is missed; see failures.md.
+       tails when vdet reaches vref (in practice 42 to 134 mV before it, see failures.md).
+     - wake bench, start_ratio 2.53, 1.74 and 3.15 and env_overshoot_db 6.0, 6.2 and 5.1
+       at tt, ss_cold and ff_hot. start_current at ss_cold and the 3 dB overshoot target
+       are missed (signoff/pending, failures.md).
    * - R15
      - An always-armed pull-down fires on the step bench's 20% swing step.
      - blocks loop_overshoot
      - The latch disarms the preset comparator's pull-down and pull-up with the start
        tail; after the handover only the floor pull-up and the OTA act on vgb.
-     - step bench: vgb overshoot 1.0% at tt, 1.0% at ss_cold, 1.5% at ff_hot (schematic),
-       no squegging.
+     - step bench: vgb overshoot 1.2% at tt, 1.2% at ss_cold and 1.7% at ff_hot, at most
+       6.0% at the crossings, no squegging.
    * - R16
      - One tail cannot give both the start current and a stable class C.
      - blocks start_current
@@ -191,5 +196,5 @@ answered below.
    corner and sample and reports the worse (R11).
 5. Sleep current cut by the bench rather than by enable. The iref switch is in resco_bias,
    the bench's reference stays connected through sleep and its pin current counts in
-   idd_na; a planted fault (the switch's PMOS on the wrong enable phase) must fail the
-   sleep row.
+   idd_na. A planted fault, the switch's PMOS on the wrong enable phase, fails the sleep
+   row in CI.

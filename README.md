@@ -47,7 +47,51 @@ The mixer's RF device is a common-gate stage whose source is AC-coupled from the
 
 ## Results
 
-RESULTS
+Every figure below comes from one CI run of `.ci/run` on a clean clone (`signoff run signoff/resco.toml`, the spec table in `build/signoff/resco/spec/table.md`). The whole-circuit benches simulate the core, varactor, band bank, detector and OTA from their extracted layouts (wiring capacitance, no wire resistance) and the mixer, buffer, bias and inductors from their schematics. signoff labels every such row "on the schematic", because part of the circuit is schematic. The Verilog-A model does not exist yet, so no figure comes from it. The phase-noise figures are estimates.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| output over core frequency (main_typical, main_function) | 2.997 to 3.003 | 3.0000 | 3.0000 | 3.0000 | met |
+| lowest output frequency (tuning_low) | 2.4 GHz or less | 2.253 GHz | 2.161 GHz | 2.353 GHz | met |
+| highest output frequency (tuning_high) | 2.4835 GHz or more | 2.624 GHz | 2.512 GHz | 2.744 GHz | met |
+| least band overlap (tuning_overlap) | 10 MHz or more | 54 MHz | 35 MHz | 75 MHz | met |
+| wake-up (wake_up) | 400 ns or less | 235 ns | 44 ns | 251 ns | met |
+| wake-up, stretch (wake_up_stretch) | 200 ns or less | 235 ns | 44 ns | 251 ns | missed at tt and ff_hot, gates nothing |
+| start current over class C (start_current) | 2 or more | 2.53 | 1.74 | 3.15 | **missed at ss_cold, pending** |
+| phase noise at 1 MHz, estimate (phase_noise; stretch -115 at tt) | -108 dBc/Hz or less | -117.8 | -117.9 | -117.8 | met, stretch met |
+| fo spur, worse band edge (spur_fo) | -30 dBc or less | -43.6 | -35.0 | -43.8 | met |
+| 2fo spur, worse band edge (spur_2fo) | -30 dBc or less | -61.9 | -54.8 | -62.6 | met |
+| fo spur, 8 mismatch samples at tt (spur_fo_mismatch) | -30 dBc or less | -43.2 worst | | | met |
+| 2fo spur, 8 mismatch samples at tt (spur_2fo_mismatch) | -30 dBc or less | -57.8 worst | | | met |
+| output swing, lower band edge (swing) | 250 mV or more | 698 mV | 333 mV | 650 mV | met |
+| supply current, higher band edge (supply_current) | 9 mA or less | 4.98 mA | | | met |
+| sleep current at 85 C, iref pin included (sleep_current) | 2000 nA or less | 78 nA | 39 nA | 758 nA | met |
+| gate-bias overshoot after a vref step (loop_overshoot) | 20% or less | 1.2% | 1.2% | 1.7% | met |
+| envelope collapses after a vref step (loop_squegging) | 0 | 0 | 0 | 0 | met |
+| conduction angle of the worse core device (class_c, own row) | 180 degrees or less | 171.0 | 167.8 | 171.7 | met |
+| largest start peak, any device group (start_stress_*, own rows) | 2.3 V or less | 1.98 V | 1.77 V | 2.25 V | met |
+| largest steady gate voltage, any group (steady_stress_*_vgd, _vgs, _var, own rows) | 1.95 V or less | 1.67 V | 1.51 V | 1.85 V | met |
+| largest steady drain-source voltage (steady_stress_*_vds, own rows) | 2.3 V or less | 1.73 V | 1.53 V | 1.95 V | met |
+
+The Verilog-A model's agreement, and the band-select logic's bench, reset test and flow rows are not measured, because those parts are not built yet. They stand in `signoff/pending`.
+
+The lo bench lands each band edge as follows. The mismatch samples give swings of 636 to 790 mV and fo spurs of -43.2 to -44.2 dBc. The design targets of -40 dBc and 350 mV at both edges are met at tt, ff_hot and in the samples, and missed at ss_cold, where the rows hold.
+
+| Corner | 2.400 GHz edge | 2.4835 GHz edge |
+|---|---|---|
+| tt | code 4, vtune 0.730 V, 2.4010 GHz | code 2, vtune 0.762 V, 2.4846 GHz |
+| ss_cold | code 2, vtune 0.838 V, 2.3995 GHz | code 0, vtune 0.774 V, 2.4853 GHz |
+| ff_hot | code 7, vtune 0.714 V, 2.3974 GHz | code 5, vtune 0.860 V, 2.4824 GHz |
+
+Wake-up is set by the output frequency at every corner. The envelope is within 1 dB at 81, 34 and 104 ns and vgb within 10% at 24, 11 and 57 ns (tt, ss_cold, ff_hot), while the frequency reaches 100 ppm of its final value at 235, 44 and 251 ns. The envelope overshoots its final value by 6.0, 6.2 and 5.1 dB, against a design target of 3 dB (see `doc/failures.md`).
+
+![Wake-up at tt](doc/wake.png)
+
+![Core and output waveforms at tt](doc/lo_waveforms.png)
+
+![Output spectrum at tt](doc/lo_spectrum.png)
+
+The three plots come from the lo bench (2.400 GHz edge, last 200 ns) and the wake bench at tt on the extracted cells, through `make plots`.
 
 ## Pins
 
@@ -88,7 +132,7 @@ Each command below does its own set-up (a virtual environment in `build/venv` wi
 - `make crossings` runs the supply, temperature and passives crossings (see below).
 - `make plots` runs the lo and wake benches at tt and writes the PNGs in `doc/`.
 
-CPUTIMES
+In the CI run above, `.ci/run` took 2438 s of wall time on this 8-core machine while `make crossings` shared it, so the machine ran about twice as many simulations as it has cores; the previous landing's CI run, alone on the machine, took 1295 s. In that shared run the benches at tt took these wall times, each one ngspice thread: lo 23 min (five transients), each lo mismatch sample 10 min, tune 24 min, wake 13 min, pn 10 min, step 6 min and sleep under 1 min. Alone, the lo bench at tt took 5 to 8 minutes and the wake bench 4.4 minutes.
 
 ## Benches
 
@@ -123,7 +167,15 @@ The phase-noise figure is an estimate, because ngspice has no periodic noise ana
 
 Each drawn cell is placed and wired by its own Tcl script under `layout/`, which drives Magic's device generators and writes `build/layout/CELL.gds`. The GDS is never committed. `signoff extract` gives each cell's netlist with its wiring capacitance, and `layout/merge_parallel.py` folds Magic's per-finger devices back into multi-finger ones, which the whole-circuit transients need to run in minutes. Each drawn cell also has a configuration of kind analog, `signoff/CELL.toml`, with the three corners and one row on its own bench, simulated on its extracted netlist.
 
-LAYOUTTABLE
+| Cell | Layout | Bench | Row | Limit | tt | ss_cold | ff_hot | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| resco_detector | pair side by side in one orientation, 533 um2 | detector: slow amplitude ramp on ta and tb, vbpd from a replica | regulated_swing, peak differential swing at which vdet reaches 0.9 V | 600 to 1200 mV | 865 mV | 705 mV | 1059 mV | SIGNOFF PASS |
+| resco_varactor | two 200-unit arrays mirrored about the tank axis, 15277 um2 | varactor: .ac at 810 MHz, vtune 0.2 and 1.6 V | tuning_swing, differential capacitance swing | 290 fF or more | 331 fF | 298 fF | 358 fF | SIGNOFF PASS |
+| resco_bandbank | unit MIMs in two columns inside a ring of dummies, fixed MIMs on the axis, switches, resistors and drivers below, 14494 um2 | bandbank: .ac at 810 MHz, codes 0, 1, 2 and 4 | binary_weighting, code 4 step over code 1 step | 3.6 to 4.4 | 4.077 | 4.070 | 4.085 | SIGNOFF PASS |
+| resco_core | pair as a cross-quad, coupling MIMs stacked on the axis, tail stack below, 7644 um2 | core: .ac at 810 MHz into ta and tb held at vdd, vgb 1.1 V, class-C tail on | negative_conductance, differential small-signal conductance | 3.75 mS or more | 4.68 mS | 4.35 mS | 5.19 mS | SIGNOFF PASS |
+| resco_ota | OTA, comparators and latch in rows, compensation MIM beside them, 3730 um2 | ota: vgb held at 1.0 V, vdet swept about vref | regulation_offset, vdet over vref at zero output current | -40 to 40 mV | -9.2 mV | -22.6 mV | -3.8 mV | SIGNOFF PASS |
+
+The figures are from the same CI run, each on the cell's extracted netlist. Each configuration also checks DRC (without density and antenna rules) and LVS. The band bank's configuration plants a fault in its layout script (a missing via to the fixed MIMs), which LVS must catch, and resco.toml plants one in the circuit (the iref switch's PMOS on the wrong enable phase), which the sleep row must catch. Both are caught.
 
 ![The drawn core](doc/core_layout.png)
 
@@ -131,8 +183,8 @@ The core's pair is a cross-quad of 20-finger halves, with the sources of both ro
 
 ## Crossings
 
-CROSSINGS
+The specification's ranges allow crossings that the three CI corners do not cover. `make crossings` runs the wake, step and lo benches at six of them, and the tune bench at the two passives crossings, on the extracted cells, outside CI. The results, with the misses, are in `doc/crossings.md`. In short, every row holds at every crossing except start_current on the slow process (1.43 to 1.70, the cause of the pending ss_cold miss) and class_c on the fast process at 1.62 V and 85 C (184 degrees) and with the passives high (182 degrees). Both stand in `signoff/pending`.
 
 ## Status
 
-STATUS
+Every row of the specification that has a circuit is met at the three CI corners except start_current at ss_cold, and the verdict of `signoff run signoff/resco.toml` is SIGNOFF OPEN. Each drawn cell's own configuration gives SIGNOFF PASS. `signoff/pending` lists every row that is not met, with its best figure and its attempts, and every part of the specification not built yet: the Verilog-A model, the band-select logic with its bench and flow, and the planted faults of the model and the logic. Design failures met so far are in `doc/failures.md`, and the design reviews' findings with their tests in `doc/design_review.rst`.

@@ -136,7 +136,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 ## Start current below twice the class-C current at ss_cold (open)
 
-- **Failed:** with the drawn cells the wake bench gives a start ratio of 1.75 at ss_cold, against 2. The schematic gave 2.19.
+- **Failed:** with the drawn cells the wake bench gives a start ratio of 1.74 at ss_cold, against 2. The schematic gave 2.19. The crossings give 1.43 to 1.70 on the slow process at 1.62 V, cold and hot, and at 1.8 V with the passives low.
 - **Cause:** at ss and 1.62 V the start phase lasts about 12 ns. vgb waits at vref (0.9 V) in sleep and the preset raises it to the class-C level (1.27 V) through three series PMOS, so for the first 3 to 5 ns the tail node is below 0.3 V and the start tail runs in triode. The drawn core's extra gate capacitance slows the rise further.
 - **Attempt 1:** 56 start-tail fingers: 1.68 at ss_cold on the schematic.
 - **Attempt 2:** 66 fingers: 2.19 on the schematic, 1.75 with the drawn cells.
@@ -144,9 +144,22 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **Also tried:** vgb held at vdd in sleep gave 2.26 on the schematic, but it needs the OTA's hold device redrawn as a PMOS, and with the earlier mixer it kicked the RF node below ground at enable.
 - **Next:** the vdd sleep hold in the drawn OTA, now that the common-gate mixer recovers from the tail's fall within a few ns.
 
+## The handover comparator trips before vdet reaches vref (open)
+
+- **Seen:** on the OTA's own bench, the handover latch clears start with vdet some 42 mV below vref at tt and 134 mV below at ff_hot.
+- **Cause:** the comparator's output (over) hangs from its input pair's common source, so with vdet below vref it cannot fall much below about 0.4 V. The latch's pull-down (xmln) then already conducts, and at ff_hot its low threshold lets it beat the weak keeper early.
+- **Consequence:** the start tail is cut a little before the loop's error crosses zero, which offsets part of the detector's lag and keeps the envelope overshoot down, but the trip point moves with process and it shortens the start window at every corner.
+- **Next:** an inverter between over and the latch, so the latch sees a full swing, with the trip point then set on purpose below vref if the overshoot needs it. It needs the drawn OTA changed.
+
+## Conduction above 180 degrees at the fast crossings (open)
+
+- **Failed:** `make crossings` gives 184.3 degrees at ff, 1.62 V, 85 C and 181.6 degrees at ff, 1.8 V, 27 C with res and cap high, against the class_c row's 180. The CI corners give 168 to 172.
+- **Seen:** at ff, 1.62 V, 85 C the final gate-source voltage of a core device averages 0.57 V with 0.56 V peak to peak, against 0.62 V and 0.59 V at tt, while the threshold is lower, so each device stays above 5% of its peak for longer.
+- **Next:** not analysed further yet. A larger gate share would widen the gate swing but raise the gate-drain stress at ff_hot, where the start peak is already 2.25 V against 2.3 V.
+
 ## Envelope overshoot above the 3 dB target (open)
 
-- **Failed:** the envelope overshoots its final value by 5.4 dB at tt, 5.8 dB at ss_cold and 4.7 dB at ff_hot, against a design target of 3 dB. The start stress rows hold (2.22 V at most, at ff_hot).
+- **Failed:** the envelope overshoots its final value by 5.4 dB at tt, 5.8 dB at ss_cold and 4.7 dB at ff_hot on the schematic, and by 6.0, 6.2 and 5.1 dB with the drawn cells (CI run), against a design target of 3 dB. The start stress rows hold (2.25 V at most, at ff_hot).
 - **Cause:** with the 200 um pair at 2.5 to 3 times the class-C current, the envelope grows e-fold in about 1.2 to 1.5 ns, while the detector, the handover comparator and the latch take about 1.5 ns to turn the start tail off. The first circuit's plan assumed a 5 ns growth.
 - **Attempts:** a faster comparator and latch took the overshoot from 5.3 to 3.5 dB at tt, but at ss_cold the start ratio then fell below 2 because the start window shortened; a slower start tail missed the start ratio at ss_cold.
 - **Next:** a trip a little below vref, or a start tail that the fire pair halves at 65% of vdet's rise.

@@ -142,7 +142,11 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **Attempt 2:** 66 fingers: 2.19 on the schematic, 1.75 with the drawn cells.
 - **Attempt 3:** the start diode at 200 uA instead of 100 uA, so that nstart is up sooner: 1.44 with the drawn cells, because the faster start brought the handover sooner and the slow first ns weighed more.
 - **Also tried:** vgb held at vdd in sleep gave 2.26 on the schematic, but it needs the OTA's hold device redrawn as a PMOS, and with the earlier mixer it kicked the RF node below ground at enable.
-- **Next:** the vdd sleep hold in the drawn OTA, now that the common-gate mixer recovers from the tail's fall within a few ns.
+- **Attempt 4:** a 0.75 pF kick from enb onto vgb, to lift it from vref most of the way to the preset level: 1.59 at ss_cold with the drawn cells, and wake-up 290 ns at tt instead of 235. The replica's own level (vrep) comes up only 4 to 6 ns after enable at ss and 1.62 V, so the preset comparator pulled the kicked vgb back down to it.
+- **Seen in that run:** no current reaches the tank for the first 6 ns at ss_cold. The tail node sleeps at 0.67 V (vgb at vref less a threshold), and the start tail must first discharge Ctail, while nstart sits near 0.6 V against its 0.87 V working point after a kick sized for the other corners.
+- **Attempt 5:** a larger nstart kick (0.8 pF in place of 0.25 pF), so that nstart is near 0.8 V 2 ns after enable at ss_cold: start ratio 2.21 at ss_cold and 3.22 at tt, but 4.20 at ff_hot, where the kick overshoots nstart's working point and the start peak reached 2.53 V gate to drain against the 2.3 V start-stress row. A kick sized in between leaves ss_cold below 2 (1.98 at 0.5 pF in a 90 ns run) or ff_hot near the stress bound.
+- **Also tried, in 90 ns runs at ss_cold:** a start diode three and five times wider at three and five times the current, with the start tail's ratio kept, so that nstart charges faster. The wider PMOS source loads pb, so nstart came up later and the handover took 31 ns at three times, and did not come within 90 ns at five.
+- **Next:** a start that reaches its working point at every corner without overshoot, for example the nstart kick clamped by a replica of nstart's working point, or the vdd sleep hold in the drawn OTA, now that the common-gate mixer recovers from the tail's fall within a few ns.
 
 ## The handover comparator trips before vdet reaches vref (open)
 

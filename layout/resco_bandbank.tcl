@@ -215,18 +215,15 @@ for {set k 0} {$k < 3} {incr k} {
         set top [expr {$stage == 0 ? $ypc : $yp + 4.9}]
         rect metal2 [expr {$x + 0.265}] $yn [expr {$x + 0.525}] $top
 
-        # sources and rings: the bias inverter's nmos source goes down to the vlo line
+        # sources and rings: the bias inverter's sources go to vref above and vlo below
         if {$stage == 2} {
             via 1 [expr {$x - 0.395}] $yn
             rect metal2 [expr {$x - 0.525}] [expr {$yvlo - 0.15}] [expr {$x - 0.265}] $yn
-        } else {
-            rect metal1 [expr {$x - 0.9}] [expr {$yn - 0.1}] [expr {$x - 0.3}] [expr {$yn + 0.1}]
-        }
-        if {$stage == 2} {
             via 1 [expr {$x - 0.395}] $ypc
             rect metal2 [expr {$x - 0.525}] $ypc [expr {$x - 0.265}] [expr {$yp + 5.8}]
             via 2 [expr {$x - 0.395}] [expr {$yp + 5.8}]
         } else {
+            rect metal1 [expr {$x - 0.9}] [expr {$yn - 0.1}] [expr {$x - 0.3}] [expr {$yn + 0.1}]
             rect metal1 [expr {$x - 0.9}] [expr {$ypc - 0.15}] [expr {$x - 0.3}] [expr {$ypc + 0.15}]
         }
         foreach edge {-1 1} {

@@ -58,7 +58,7 @@ xcvf vrefv vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, 80 MHz with th
 * The bank's bias inverters pull an on switch's drain and source to this rail instead, about
 * 8% of vdd, so the gate sees 0.92 vdd. No current flows out of the rail; the divider is
 * cut in sleep.
-xmvp vlt enn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cuts the divider in sleep, 16 uA through a few hundred ohms
+xmvp vlt enn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cuts the divider in sleep, about 18 uA through a few hundred ohms
 xrv1 vlt vlo vss sky130_fd_pr__res_high_po w=0.35 l=92   $ about 94 kohm
 xrv2 vlo vss vss sky130_fd_pr__res_high_po w=0.35 l=8   $ about 8 kohm, same width so the ratio holds over corners
 

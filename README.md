@@ -132,7 +132,7 @@ Each command below does its own set-up (a virtual environment in `build/venv` wi
 - `make crossings` runs the supply, temperature and passives crossings (see below).
 - `make plots` runs the lo and wake benches at tt and writes the PNGs in `doc/`.
 
-In the CI run above, `.ci/run` took 2438 s of wall time on this 8-core machine while `make crossings` shared it, so the machine ran about twice as many simulations as it has cores; the previous landing's CI run, alone on the machine, took 1295 s. In that shared run the benches at tt took these wall times, each one ngspice thread: lo 23 min (five transients), each lo mismatch sample 10 min, tune 24 min, wake 13 min, pn 10 min, step 6 min and sleep under 1 min. Alone, the lo bench at tt took 5 to 8 minutes and the wake bench 4.4 minutes.
+The figures above are from a CI run that shared the machine with `make crossings`. A second CI run of the same circuit, alone on this 8-core machine, gave the same figures and took 1396 s of wall time. In it the benches at tt took these wall times, each one ngspice thread: lo 9.0 min (five transients), each lo mismatch sample about 7.4 min, tune 10.3 min, wake 5.0 min, step 4.8 min, pn 3.7 min and sleep 0.5 min.
 
 ## Benches
 

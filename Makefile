@@ -5,7 +5,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python
-DRAWN := resco_detector resco_varactor resco_bandbank resco_core resco_ota
+DRAWN := resco_detector resco_varactor resco_bandbank resco_core
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup test pytest signoff signoff-cells sim plots layout extracted crossings clean

@@ -1,4 +1,4 @@
-.subckt resco_bias en iref vref enb enn startb nbias pb nstart nbuf vbpd vrefv vlo vdd vss
+.subckt resco_bias en iref vref quiet quietb enb enn startb nbias pb nstart nbuf vbpd vrefq vrefb vlo vdd vss
 
 * ENABLE BUFFER
 xmi1p enn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ first stage, light load
@@ -45,12 +45,22 @@ xmbp nbuf pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=2
 xmbd nbuf nbuf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16   $ five units
 xmbc nbuf enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds nbuf in sleep
 
-* VREF FILTER
-* The varactor gates and the band switches see the tank's common-mode 2fo through their
-* bias resistors. Fed from vref directly they put some 30 mV of it on the pin at ff_hot, so
-* they take their bias from this filtered copy instead.
-xrvf vref vrefv vss sky130_fd_pr__res_high_po w=0.69 l=1.9   $ 1 kohm
-xcvf vrefv vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, 80 MHz with the resistor
+* BANK BIAS
+* The band switches see the tank's common-mode 2fo through their bias resistors. Fed from
+* vref directly they put some 30 mV of it on the pin at ff_hot, so they take their bias from
+* this filtered copy instead.
+xrvf vref vrefb vss sky130_fd_pr__res_high_po w=0.69 l=1.9   $ 1 kohm
+xcvf vrefb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, 80 MHz with the resistor
+
+* VARACTOR BIAS
+* Every volt on the varactor gates moves fo as a volt on vtune does, so their bias is a copy
+* of vref filtered at about 30 kHz. The start pumps about 0.25 pC into the gates, far more
+* than any capacitor here could absorb within the 20 ppm budget, so the bypass holds the
+* copy on vref in sleep and through the start, until the handover's quiet timer opens it.
+xrvq vref vrefq vss sky130_fd_pr__res_high_po w=0.35 l=130   $ 133 kohm
+xcvq vss vrefq vss vss sky130_fd_pr__nfet_01v8 w=700 l=8 nf=100 ad=103.5 as=103.5 pd=744 ps=744   $ 40 pF of gate in inversion
+xmqn vref quietb vrefq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ bypass, a few hundred ohms with its pair
+xmqp vref quiet vrefq vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32   $ opposite injection to xmqn
 
 * BAND SWITCH LOW RAIL
 * An on band switch has its gate at vdd, so with its drain and source at ground it would see

@@ -5,7 +5,8 @@ wake: enable to steady class C, start-up current, conduction angle and stress
 
 * STIMULUS
 ven enp 0 pwl(0 0 50n 0 50.2n {vdd})
-vtn vtp 0 {vtune_set}
+* vtune steps by 20 mV once the final window has passed, for Kvco at the operating point
+vtn vtp 0 pwl(0 {vtune_set} 700n {vtune_set} 701n {vtune_set+0.02})
 vrf vrp 0 0.9
 
 * BAND-SELECT LOGIC
@@ -45,12 +46,11 @@ option numdgt=8
 save v(en) v(xdut.ta) v(xdut.tb) v(xdut.vgb) v(xdut.tail) v(xdut.xcore.ga) v(xdut.xcore.gb) v(outp) v(outn) l.xdut.xlo.la#branch l.xdut.xlo.lb#branch v(xdut.start) @m.xrm1.msky130_fd_pr__nfet_01v8[id] @m.xrm2.msky130_fd_pr__nfet_01v8[id]
 save v(xdut.xbank.d0) v(xdut.xbank.d1) v(xdut.xbank.d2) v(xdut.xbank.gate0) v(xdut.xbank.gate1) v(xdut.xbank.gate2) v(xdut.xbank.s0) v(xdut.xbank.s1) v(xdut.xbank.s2)
 save v(xdut.mp) v(xdut.mn) v(xdut.xmix.common) v(xdut.xbuf.common) v(xdut.xvar.ga) v(xdut.xvar.gb) v(vtune)
-save v(band0) v(band1) v(band2) v(donep) v(fdiv) v(vdd)
+save v(band0) v(band1) v(band2) v(donep) v(fdiv) v(vdd) v(vref) v(xdut.vrefq)
 
-* The run ends 1.4 us after enable. The present core's frequency settles with a time constant
-* near 190 ns, so at tt it still moves by about 13 ppm across the last 100 ns here, and by 22 ppm
-* in a run of 1.3 us, more than the 20 ppm that the measurement accepts.
-tran 5p 1450n 0 5p
+* The final window ends 650 ns after enable, well after the quiet timer has opened the varactor
+* bias copy's bypass (at most about 320 ns after enable), and the vtune step follows it.
+tran 5p 800n 0 5p
 
 * WAKE AND CONDUCTION
 let en = v(en)
@@ -86,6 +86,8 @@ let buffer_common = v(xdut.xbuf.common)
 let var_ga = v(xdut.xvar.ga)
 let var_gb = v(xdut.xvar.gb)
 let vtune = v(vtune)
+let vref = v(vref)
+let vrefq = v(xdut.vrefq)
 
 * BAND CODE
 * The code is read from the pins from 10 ns on, after the bridges' first edges. A pin that
@@ -106,16 +108,16 @@ echo "logic_code_moves = $&code_moves"
 echo "logic_done = $&logic_done"
 
 * FO/8 AT THE LOGIC
-* 40 periods of fdiv and 320 of the core from 950 ns, both in steady class C.
-meas tran div_first when v(fdiv)=$&half rise=1 from=950n
-meas tran div_last when v(fdiv)=$&half rise=41 from=950n
-meas tran core_first when cored=0 rise=1 from=950n
-meas tran core_last when cored=0 rise=321 from=950n
-let div_mhz = 40 / (div_last - div_first) / 1e6
-let div_ratio = (div_last - div_first) / 40 / ((core_last - core_first) / 320)
+* 20 periods of fdiv and 160 of the core from 450 ns, both in steady class C.
+meas tran div_first when v(fdiv)=$&half rise=1 from=450n
+meas tran div_last when v(fdiv)=$&half rise=21 from=450n
+meas tran core_first when cored=0 rise=1 from=450n
+meas tran core_last when cored=0 rise=161 from=450n
+let div_mhz = 20 / (div_last - div_first) / 1e6
+let div_ratio = (div_last - div_first) / 20 / ((core_last - core_first) / 160)
 echo "div_mhz = $&div_mhz"
 echo "div_ratio = $&div_ratio"
 
-wrdata wake.txt en start cored outd vgb icore m1_id m2_id ta tb tail core_ga core_gb bank_d0 bank_d1 bank_d2 bank_gate0 bank_gate1 bank_gate2 bank_s0 bank_s1 bank_s2 mp mn mix_common outp outn buffer_common var_ga var_gb vtune
+wrdata wake.txt en start cored outd vgb icore m1_id m2_id ta tb tail core_ga core_gb bank_d0 bank_d1 bank_d2 bank_gate0 bank_gate1 bank_gate2 bank_s0 bank_s1 bank_s2 mp mn mix_common outp outn buffer_common var_ga var_gb vtune vref vrefq
 .endc
 .end

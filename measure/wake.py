@@ -3,12 +3,13 @@ import sys
 import numpy as np
 
 from . import cli, stress
-from .signal import MIN_CYCLES, crossing_times, envelope, envelope_mean, settle_time, sliding_frequency, time_above
+from .signal import (MIN_CYCLES, crossing_times, envelope, envelope_mean, frequency, settle_time, sliding_frequency,
+                     time_above)
 from .waveform import MeasureError, clip, mean, read_wrdata
 
 CURRENTS = {"xcore.xm1": "m1_id", "xcore.xm2": "m2_id"}  # drain currents of the core pair's replicas
-COLUMNS = ("en", "start", "cored", "outd", "vgb", "icore") + tuple(CURRENTS.values()) + stress.COLUMNS
-FINAL = 100e-9  # final values are means over the end of the run
+COLUMNS = ("en", "start", "cored", "outd", "vgb", "icore", "vref", "vrefq") + tuple(CURRENTS.values()) + stress.COLUMNS
+FINAL = 100e-9  # final values are means over the window that ends at the vtune step
 ENVELOPE_DB = 1.0
 VGB_TOLERANCE = 0.1
 FREQUENCY_PPM = 100
@@ -17,6 +18,9 @@ CORE_CYCLES = 8
 OUTPUT_CYCLES = 3 * CORE_CYCLES  # outd runs at three times the core
 KICK = 5e-9  # start-up current skips the kick and the charging of Ctail
 CONDUCTION_FRACTION = 0.05
+PRESET_DELAY = 20e-9  # the preset's distance from final is read this long after the handover
+STEP_MIN = 5e-3  # a vtune move of at least this much after enable is the Kvco step
+STEP_SETTLE = 60e-9  # the varactor gates settle within this after the step
 
 
 def enable_time(time, en):
@@ -26,8 +30,18 @@ def enable_time(time, en):
     return rising[0]
 
 
-def frequency_settled(time, outd, enable):
-    end = time[-1]
+def vtune_step(time, vtune, enable):
+    after = time >= enable
+    moved = np.flatnonzero(after & (np.abs(vtune - vtune[after][0]) >= STEP_MIN))
+    if len(moved) == 0:
+        raise MeasureError(f"vtune never moves by {STEP_MIN * 1e3:g} mV after enable, so there is no step for Kvco")
+    step = time[moved[0]]
+    if time[-1] - step < STEP_SETTLE + 2 * FINAL / 5:
+        raise MeasureError(f"the record ends {1e9 * (time[-1] - step):.0f} ns after the vtune step, too soon for Kvco")
+    return step
+
+
+def frequency_settled(time, outd, enable, end):
     centres, means = sliding_frequency(*clip(time, outd, enable, end), OUTPUT_CYCLES, "outd after enable")
 
     # The final value is the mean of the 8-cycle means, not a plain count of crossings, because a
@@ -45,7 +59,14 @@ def frequency_settled(time, outd, enable):
                            f"where a settled record moves by less than {DRIFT_PPM} ppm")
 
     margin = FREQUENCY_PPM * 1e-6 * final
-    return settle_time(centres, means, final - margin, final + margin, "output frequency")
+    return settle_time(centres, means, final - margin, final + margin, "output frequency"), final
+
+
+def kvco_ppm_per_v(time, outd, vtune, step, final):
+    """Output frequency change per volt of vtune after the step, in ppm of the final frequency."""
+    after = frequency(*clip(time, outd, step + STEP_SETTLE, time[-1]), "outd after the vtune step")
+    move = mean(time, vtune, step + STEP_SETTLE, time[-1]) - mean(time, vtune, step - FINAL, step)
+    return (after / final - 1) * 1e6 / move
 
 
 def conduction_deg(time, cored, current, start, stop, name):
@@ -65,8 +86,8 @@ def conduction_deg(time, cored, current, start, stop, name):
 
 def figures(data):
     time, vgb, icore = data["time"], data["vgb"], data["icore"]
-    end = time[-1]
     enable = enable_time(time, data["en"])
+    end = vtune_step(time, data["vtune"], enable)
 
     # final values
     peak_times, peaks = envelope(time, data["cored"], "cored")
@@ -74,14 +95,14 @@ def figures(data):
     vgb_final = mean(time, vgb, end - FINAL, end)
 
     # wake-up time
-    awake = peak_times >= enable
+    awake = (peak_times >= enable) & (peak_times <= end)
     factor = 10 ** (ENVELOPE_DB / 20)
     envelope_settled = settle_time(peak_times[awake], peaks[awake], envelope_final / factor, envelope_final * factor,
                                    "envelope of cored")
     t, v = clip(time, vgb, enable, end)
     margin = VGB_TOLERANCE * abs(vgb_final)
     vgb_settled = settle_time(t, v, vgb_final - margin, vgb_final + margin, "vgb")
-    frequency_time = frequency_settled(time, data["outd"], enable)
+    frequency_time, frequency_final = frequency_settled(time, data["outd"], enable, end)
 
     # start-up current, until the handover latch turns the start tail off
     start = data["start"]
@@ -98,6 +119,11 @@ def figures(data):
     conduction = [conduction_deg(time, data["cored"], data[column], end - FINAL, end, device)
                   for device, column in CURRENTS.items()]
 
+    # preset and varactor bias copy
+    preset = np.interp(ends[0] + PRESET_DELAY, time, vgb) - vgb_final
+    copy = mean(time, data["vrefq"] - data["vref"], end - FINAL, end)
+    kvco = kvco_ppm_per_v(time, data["outd"], data["vtune"], end, frequency_final)
+
     result = {
         "wake_ns": 1e9 * (max(envelope_settled, vgb_settled, frequency_time) - enable),
         "wake_envelope_ns": 1e9 * (envelope_settled - enable),
@@ -106,8 +132,12 @@ def figures(data):
         "env_overshoot_db": 20 * np.log10(np.max(peaks[awake]) / envelope_final),
         "start_ratio": mean(time, icore, enable + KICK, ends[0]) / final_current,
         "conduction_deg": max(conduction),
+        "preset_mv": 1e3 * preset,
+        "copy_mv": 1e3 * copy,
+        "copy_ppm": -kvco * copy,
+        "kvco_ppm_v": kvco,
     }
-    result.update(stress.peaks(data, enable, end))
+    result.update(stress.peaks(data, enable, time[-1]))
     return result
 
 

@@ -12,6 +12,10 @@ START = 1.4  # vgb start level after the preset
 HANDOVER = 30e-9  # the latch clears start this long after enable
 ONE_DB = 1 - 10 ** (-1 / 20)
 SHIFT = 3000e-6  # output frequency starts this far above its final value
+STEP = RUN - 150e-9  # vtune steps this long after enable, which ends the final window
+VTUNE_STEP = 0.02
+KVCO = 30000.0  # ppm of the output frequency per volt of vtune
+COPY = -0.5e-3  # vrefq from vref
 
 
 def wake_data(envelope_tau, vgb_tau, frequency_tau=10e-9, overshoot_db=0.0, angles=(150, 130), drift_ppm=0.0,
@@ -20,10 +24,12 @@ def wake_data(envelope_tau, vgb_tau, frequency_tau=10e-9, overshoot_db=0.0, angl
     after = np.maximum(time - ENABLE, 0)
     en = np.interp(time, [0, ENABLE - 50e-12, ENABLE + 50e-12, 1], [0, 0, 1.8, 1.8])
 
-    # frequency decays onto FO with frequency_tau, plus an optional linear drift
+    # frequency decays onto FO with frequency_tau, plus an optional linear drift, then steps with vtune
     drift = drift_ppm * 1e-6 / 100e-9
+    stepped = np.maximum(after - STEP, 0)
     core_phase = TWO_PI * FO * (time + SHIFT * frequency_tau * (1 - np.exp(-after / frequency_tau))
-                                + drift * after ** 2 / 2)
+                                + drift * after ** 2 / 2 + KVCO * 1e-6 * VTUNE_STEP * stepped)
+    vtune = 0.9 + VTUNE_STEP * (after > STEP)
 
     # envelope rises with envelope_tau, with a bump 100 ns after enable for an overshoot
     bump = 10 ** (overshoot_db / 20) - 1
@@ -42,6 +48,8 @@ def wake_data(envelope_tau, vgb_tau, frequency_tau=10e-9, overshoot_db=0.0, angl
     times = [0, ENABLE - 30e-9, ENABLE - 5e-9, ENABLE + 100e-9, ENABLE + 200e-9, ENABLE + RUN]
     data["core_ga"] = np.interp(time, times, [0, 3.0, 0, 2.2, -1.7, 0])
     data["bank_d2"] = np.interp(time, times, [0, -3.0, 0, -2.4, 2.0, 0])
+    data.update({"vtune": vtune, "var_ga": vtune, "var_gb": vtune, "vref": np.full_like(time, 0.9),
+                 "vrefq": np.full_like(time, 0.9 + COPY)})
 
     start = np.interp(time, [0, ENABLE + HANDOVER - 50e-12, ENABLE + HANDOVER + 50e-12, 1], [1.8, 1.8, 0, 0])
     data.update({"en": en, "start": start, "cored": amplitude * np.sin(core_phase),
@@ -56,8 +64,8 @@ def vgb_time(vgb_tau):
 
 
 def frequency_time(tau):
-    # the final value is the mean over the last 100 ns, still a little above FO
-    final = SHIFT * tau * (np.exp(-(RUN - 100e-9) / tau) - np.exp(-RUN / tau)) / 100e-9
+    # the final value is the mean over the 100 ns before the vtune step, still a little above FO
+    final = SHIFT * tau * (np.exp(-(STEP - 100e-9) / tau) - np.exp(-STEP / tau)) / 100e-9
     return tau * np.log(SHIFT / (final + 100e-6 * (1 + final)))
 
 
@@ -154,13 +162,46 @@ def test_missing_stress_column_fails():
         wake.figures(data)
 
 
+def test_preset_distance():
+    # vgb falls from 1.4 V towards 0.5 V with 30 ns after 20 ns, so 20 ns after the handover at 30 ns
+    # it is 0.9 exp(-1) V above a final value that sits within a microvolt of 0.5 V
+    figures = wake.figures(wake_data(40e-9, 30e-9))
+    assert figures["preset_mv"] == pytest.approx(900 * np.exp(-1), abs=0.1)
+
+
+@pytest.mark.parametrize("copy", [-0.5e-3, 0.8e-3])
+def test_copy_distance_and_kvco(copy):
+    data = wake_data(40e-9, 20e-9)
+    data["vrefq"] = data["vref"] + copy
+    figures = wake.figures(data)
+    assert figures["kvco_ppm_v"] == pytest.approx(KVCO, rel=0.02)
+    assert figures["copy_mv"] == pytest.approx(1e3 * copy, abs=1e-6)
+    # a copy above vref lowers the frequency, as vtune falling would
+    assert figures["copy_ppm"] == pytest.approx(-KVCO * copy, rel=0.02)
+
+
+def test_no_vtune_step_fails():
+    data = wake_data(40e-9, 20e-9)
+    data["vtune"] = np.full_like(data["time"], 0.9)
+    with pytest.raises(MeasureError, match="vtune never moves"):
+        wake.figures(data)
+
+
+def test_step_too_late_fails():
+    data = wake_data(40e-9, 20e-9)
+    data["vtune"] = np.where(data["time"] > data["time"][-1] - 20e-9, 0.92, 0.9)
+    with pytest.raises(MeasureError, match="too soon for Kvco"):
+        wake.figures(data)
+
+
 def test_command_line(tmp_path):
     write_wrdata(tmp_path / "wake.txt", wake_data(40e-9, 20e-9, shortest=3e-12))
     result = run_cli("wake", folder=tmp_path)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert list(figures) == ["wake_ns", "wake_envelope_ns", "wake_vgb_ns", "wake_frequency_ns", "env_overshoot_db",
-                             "start_ratio", "conduction_deg"] + [row[0] for row in stress.FIGURES]
+                             "start_ratio", "conduction_deg", "preset_mv", "copy_mv", "copy_ppm",
+                             "kvco_ppm_v"] + [row[0] for row in stress.FIGURES]
     assert figures["wake_ns"] == pytest.approx(40 * np.log(1 / ONE_DB), abs=0.5)
     assert figures["conduction_deg"] == pytest.approx(150, abs=0.5)
 

@@ -24,14 +24,14 @@ xkp enn pb sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF against about 0.25 pF
 xks nstart enb sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2   $ 0.25 pF against about 0.85 pF
 
 * PMOS MIRROR
-xmpn pb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA
-xmpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpn pb nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16   $ 100 uA, so pb settles within a few ns of enable at ss and 1.62 V
+xmpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ five units, each copy keeps its ratio to a 4 um unit
 xmpc pb enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ pulls pb to vdd in sleep
 
 * START DIODE
 * The start tail has l=0.3, as this diode has, so its gate holds under 1 pF and the start
 * current is up within a few ns of enable, while it still holds its current down to 0.3 V.
-xmsp nsp pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ 100 uA
+xmsp nsp pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ 80 uA, 5.3 mA in the start tail
 xmss nstart startb nsp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cut by the handover latch, on the drain side to keep the mirror exact
 xmsd nstart nstart vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ one 5 um finger of the start tail's 60
 xmsc nstart startb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ turns the start tail off within 0.5 ns of the handover
@@ -59,8 +59,8 @@ xcvf vrefb vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, 80 MHz with th
 * copy on vref in sleep and through the start, until the handover's quiet timer opens it.
 xrvq vref vrefq vss sky130_fd_pr__res_high_po w=0.35 l=130   $ 133 kohm
 xcvq vss vrefq vss vss sky130_fd_pr__nfet_01v8 w=700 l=8 nf=100 ad=103.5 as=103.5 pd=744 ps=744   $ 40 pF of gate in inversion
-xmqn vref quietb vrefq vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ bypass, a few hundred ohms with its pair
-xmqp vref quiet vrefq vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32   $ opposite injection to xmqn
+xmqn vref quietb vrefq vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74   $ bypass, low threshold because the copy sits at mid-rail at 1.62 V
+xmqp vref quiet vrefq vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74   $ opposite injection to xmqn
 
 * BAND SWITCH LOW RAIL
 * An on band switch has its gate at vdd, so with its drain and source at ground it would see

@@ -1,46 +1,64 @@
-.subckt resco_handover vdet vref vgb nbias pb vbpd enb enn start startb quiet quietb vdd vss
+.subckt resco_handover vdet vref vgb nbias pb vbpd enb enn start startb quiet quietb nstart vdd vss
 
 * GATE-BIAS REPLICA
-* Ten fingers of the core pair, diode-connected over 9 kohm, give vrep, and the comparator
-* below holds vgb there. The pair's class-C gate bias sits below threshold, where a finger
-* carries about 0.5 uA. At 50 uA the replica runs at ten times that density, about 85 mV
-* higher, and its source sits as much below the 0.48 V class-C tail, so vrep lies within
-* 30 mV of the class-C level at every corner. While start is high the replica carries 60 uA
-* (start level) until vdet passes vth, then 50 uA (class-C level). After the handover it
-* carries 25 uA, which puts vrep between the level at which the core stops sustaining and
-* the class-C level, and only the floor pull-up is left.
-xmc1 vrep vrep csrc vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8 pd=53 ps=59.5   $ class-C replica
-xrc csrc vss vss sky130_fd_pr__res_high_po w=0.35 l=8.06   $ 9 kohm
+* One 5 um finger of the core pair over 4.5 kohm gives vrep, and the comparator below holds
+* vgb there. At 60 uA its level lies within about 15 mV of the class-C gate bias at tt, ss_cold
+* and ff_hot. The replica carries 90 uA through the start, 60 uA once vdet passes vth and
+* through the hold after the handover, then 25 uA, which puts vrep between the level at which
+* the core stops sustaining and the class-C level, and only the floor pull-up is left.
+xmc1 vrep vrep csrc vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ class-C replica
+xrc csrc vss vss sky130_fd_pr__res_high_po w=0.35 l=4.03   $ 4.5 kohm
 xmq1 vrep pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 25 uA, floor
-xmq2 nq pb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 35 uA more while start is high
-xmq3 vrep startb nq vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq4 nqh pb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 35 uA more through the start and the hold
+xmq5 vrep preb nqh vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq2 nq pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 30 uA more while start is high
+xmq3 vrep startb nq vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FIRE PAIR
-* Once vdet passes vth the pair takes 10 uA back out of vrep.
+* Once vdet passes vth the pair takes 30 uA back out of vrep.
 xmfa vrep vdet nfs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfb vdd vth nfs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmft nfs nbias nsr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 uA
+xmft nfs nbias nsr vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 30 uA, down to the class-C level
 xmf3 nsr start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* START TAIL HALVING
+* The same threshold takes 40 uA of the start diode's 80 uA, so the start tail halves for
+* the last part of the rise and the envelope overshoots less.
+xmha nstart vdet nhs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmhb vdd vth nhs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmht nhs nbias nhr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 40 uA
+xmhs nhr start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * BIAS COMPARATOR
-* fz rises when vgb is above vrep. Narrow long inputs under wide loads keep the input pair
-* in saturation with vgb near vdd at the start.
+* fz rises when vgb is above vrep. fz is held low until vrep has come up, or the pull-down
+* would take vgb towards a replica that is still rising.
 xmg1 gd vgb ngs vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmg2 fz vrep ngs vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmg3 gd gd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xmg4 fz gd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xmg5 ngs nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA
-xmr5 fz enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ fz starts low at enable, so the preset only pulls up
+xmr5 fz enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmy1p nrdy vrep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmy1n nrdy vrep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmy2 fz nrdy nry vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmy3 nry start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PULL-UP ENABLE
+* pun is low only while pre and en are both high.
+xmn1p pun pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn2p pun enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn1n pun pre nun vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2n nun enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PULL-UP AND PULL-DOWN
-* The strong pull-up serves the preset alone and leaves with start, because fz needs some
-* 20 ns to rise after the handover. The weak one holds the floor against the OTA.
-xmpw npw enn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48   $ cuts both pull-ups in sleep
-xmpu vgb fz npu vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32   $ about 1.4 mA at full drive, small gate so fz turns it off quickly
-xmpt npu startb npw vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* The strong pull-up and the pull-down serve the preset alone and leave with pre. The weak
+* pull-up holds the floor against the OTA.
+xmpu vgb fz npu vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=1.74 as=2.61 pd=13.74 ps=20.61   $ about 1 mA at 1.62 V with vgb at 1.3 V
+xmpt npu pun vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.35 pd=27.48 ps=34.35   $ one series switch, so the pull-up keeps its headroom at 1.62 V
+xmpw npw enn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cuts the floor in sleep
 xmfl vgb fz npw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 80 uA, four times the OTA's pull
 xmpd vgb fz npd vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16   $ about 1.5 mA at full drive, vgb from vdd to vrep in a few ns
-xmps npd start npe vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ start is high in sleep too, so enb cuts it there
+xmps npd pre npe vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ pre is high in sleep too, so enb cuts it there
 xmpe npe enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FIRING THRESHOLD
@@ -75,14 +93,46 @@ xmk2 startb start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmk3 start startb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper
 xmk4 start startb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* PRESET HOLD
+* pre is start stretched by about 25 ns. The preset keeps vgb on the class-C replica
+* through that hold, so the landing does not depend on how far the fire pair had come when
+* the latch tripped.
+xmhq qhold pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 2 uA
+xmhr qhold start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchq qhold vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5   $ 60 fF
+xmh1p holdb qhold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmh1n holdb qhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh2p nh1 start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmh3p preb holdb nh1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmh2n preb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh3n preb holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh4p pre preb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmh4n pre preb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * QUIET TIMER
 * About 200 ns after the handover quiet rises and the varactor's bias copy leaves its bypass.
 * start holds the ramp at ground in sleep and through the start, so en clears quiet.
 xmtq qramp pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 2 uA
 xmtr qramp start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xctq qramp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.47 pF, half the supply in about 200 ns
+xctq qramp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, half the supply in about 250 ns
 xmq1p quietb qramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmq1n quietb qramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmq2p quiet quietb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmq2n quiet quietb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* WIRE ESTIMATES
+cwvgb vgb vss 70f   $ wire estimate
+cwvrep vrep vss 23f   $ wire estimate
+cwcsrc csrc vss 14f   $ wire estimate
+cwfz fz vss 10f   $ wire estimate
+cwgd gd vss 6f   $ wire estimate
+cwnpu npu vss 6f   $ wire estimate
+cwnpw npw vss 9f   $ wire estimate
+cwnpd npd vss 4f   $ wire estimate
+cwst start vss 19f   $ wire estimate
+cwstb startb vss 22f   $ wire estimate
+cwover over vss 8f   $ wire estimate
+cwcx cx vss 5f   $ wire estimate
+cwvz vz vss 7f   $ wire estimate
+cwvth vth vss 7f   $ wire estimate
+cwvdet vdet vss 6f   $ wire estimate
 .ends resco_handover

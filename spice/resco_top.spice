@@ -14,7 +14,7 @@ xbank ta tb band0 band1 band2 vrefb vlo vdd vss resco_bandbank
 * AMPLITUDE LOOP
 xdet ta tb vdet vbpd vdd vss resco_detector
 xota vdet vref vgb nbias enn vdd vss resco_ota
-xhand vdet vref vgb nbias pb vbpd enb enn start startb quiet quietb vdd vss resco_handover
+xhand vdet vref vgb nbias pb vbpd enb enn start startb quiet quietb nstart vdd vss resco_handover
 
 * TRIPLER AND BUFFER
 xmix ta tb tail mp mn nbuf enb vdd vss resco_mixer

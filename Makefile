@@ -108,3 +108,23 @@ sar: setup extracted
 
 clean:
 	rm -rf build
+
+# TONE BENCH
+# Tones on vref, vtune and vdd fitted to the core's frequency, against the pn bench's
+# step-derived sensitivities, at each of TONE_CORNERS, outside CI (about 15 CPU minutes a
+# corner), into doc/tone.md. The tone bench is no sign-off bench, so it runs from a copy of
+# resco.toml's setup with the bench added. A pn run exits 1 where its estimate misses the
+# phase-noise row, so only the record's own reading of each run's files decides.
+TONE_CORNERS ?= tt ss_cold ff_hot
+
+.PHONY: tone
+
+tone: setup extracted
+	@mkdir -p build/tone
+	printf 'include = "signoff/resco.toml"\nname = "resco_tone"\n\n[[bench]]\nname = "tone"\ndeck = "benches/tone.sp"\npost = "python3 -m measure.tone"\nminutes = 40\n' > build/tone/resco_tone.toml
+	for corner in $(TONE_CORNERS); do \
+	  signoff sim build/tone/resco_tone.toml tone --corner $$corner --samples 0 --out build/tone/tone_$$corner || exit 1; \
+	  signoff sim signoff/resco.toml pn --corner $$corner --samples 0 --out build/tone/pn_$$corner; \
+	done
+	python3 -m measure.tone record build/tone doc/tone.md --corners $(TONE_CORNERS) \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches measure layout || echo ' with local changes')"

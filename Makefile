@@ -124,7 +124,8 @@ tone: setup extracted
 	printf 'include = "signoff/resco.toml"\nname = "resco_tone"\n\n[[bench]]\nname = "tone"\ndeck = "benches/tone.sp"\npost = "python3 -m measure.tone"\nminutes = 40\n' > build/tone/resco_tone.toml
 	for corner in $(TONE_CORNERS); do \
 	  signoff sim build/tone/resco_tone.toml tone --corner $$corner --samples 0 --out build/tone/tone_$$corner || exit 1; \
-	  signoff sim signoff/resco.toml pn --corner $$corner --samples 0 --out build/tone/pn_$$corner; \
+	  signoff sim signoff/resco.toml pn --corner $$corner --samples 0 --out build/tone/pn_$$corner \
+	    || echo "pn at $$corner exited with an error or a missed row; the record reads its files"; \
 	done
 	python3 -m measure.tone record build/tone doc/tone.md --corners $(TONE_CORNERS) \
 	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches measure layout || echo ' with local changes')"

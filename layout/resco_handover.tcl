@@ -147,10 +147,53 @@ proc column {n k p j y} {
     via 2 [strip $n $k] $y
 }
 
+# one n-well over a group of PMOS devices, because the steps between devices of unequal
+# width leave gaps narrower than the well spacing
+proc well {names} {
+    global dev
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach name $names {
+        set h [half $name $dev($name,gate)]
+        set x1 [expr {min($x1, $dev($name,x) - $dev($name,ring) - 0.45)}]
+        set x2 [expr {max($x2, $dev($name,x) + $dev($name,ring) + 0.45)}]
+        set y1 [expr {min($y1, $dev($name,y) - $h - 0.18)}]
+        set y2 [expr {max($y2, $dev($name,y) + $h + 0.18)}]
+    }
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint nwell
+    return [list $x1 $x2]
+}
+
+# Each resistor is one straight segment, as the schematic writes it, because every bend or
+# series join adds a contact head of about 0.7 kohm. The firing threshold's pair is too
+# long for a tier and stands at the left edge, beside the bus.
+
+proc resistor {name x y} {
+    global res
+    place $name sky130_fd_pr__res_high_po_0p35 $x $y w 0.35 l $::resistor($name) viagl 100 viagr 100
+    array set res [list $name,x $x $name,y $y $name,l $::resistor($name)]
+}
+proc head {name side} { return [expr {$::res($name,y) + $side * ($::res($name,l) / 2.0 + 1.0)}] }
+proc reach {name} { return [expr {$::resistor($name) / 2.0 + 2.62}] }
+
+set column(xrvt) 0.9
+set column(xrvz) [expr {$column(xrvt) + 2.25}]
+set ground [expr {$column(xrvz) + 1.5}]
 set bus {nbias pb vdet enb enn start startb pre preb}
 set k 0
-foreach net $bus { set lane($net) [expr {2.1 + 0.7 * $k}]; incr k }
+foreach net $bus { set lane($net) [expr {$ground + 1.0 + 0.7 * $k}]; incr k }
 set start [expr {$lane(preb) + 1.4}]
+
+# the lower tier starts far enough right for the middle tier's left end to fit under its
+# vrep line
+proc span {names} {
+    set w 0
+    foreach name $names { set w [expr {$w + 2 * [ring $name] + 0.47}] }
+    return $w
+}
+set need [expr {[span {xmvr xmvi xmq4 xmq5}] + [ring xmq1] - 0.395}]
+set have [expr {([ring xmy1n] + [span {xmy1n xmg5 xmdg1}] + [ring xmg1a]) / 2.0}]
+set begin [expr {$start + max(0.0, $need - $have)}]
 
 # LOWER TIER
 # The bias comparator's pair is ABBA with a dummy at each end, its diode and copy stand
@@ -162,16 +205,16 @@ set rail(0) 0.3
 set low(A) [expr {$rail(0) + 0.9}]
 set under(A) [expr {$rail(0) + 1.5}]
 set edge(An) [expr {$rail(0) + 2.1}]
-set lower {xmy3 xmy2 xmy1n xmg5 xmdg1 xmg1a xmg2a xmg2b xmg1b xmdg2 xmr5 xmpd xmps xmpe}
-set right(An) [row {xmy3 xmy2 xmy1n xmg5 {xmdg1 bottom} xmg1a xmg2a xmg2b xmg1b {xmdg2 bottom} \
-    xmr5 xmpd xmps xmpe} $edge(An) above top $start]
+set lower {xmy1n xmg5 xmdg1 xmg1a xmg2a xmg2b xmg1b xmdg2 xmr5 xmy2 xmy3 xmpd xmps xmpe}
+set right(An) [row {xmy1n xmg5 {xmdg1 bottom} xmg1a xmg2a xmg2b xmg1b {xmdg2 bottom} \
+    xmr5 xmy2 xmy3 xmpd xmps xmpe} $edge(An) above top $begin]
 set c(A) [expr {($dev(xmg2a,x) + $dev(xmg2b,x)) / 2.0}]
 set top(A) [tracks A [expr {$edge(An) + [deepest {xmpd xmps xmpe xmg5}] + 0.55}] \
     {start nbias nrdy vgb vrep enb pre enn fz gd pun}]
 set edge(Ap) [expr {$top(A) + 0.55 + [deepest {xmg3 xmpu xmpt xmfl}]}]
 set right(Ap) [row [list [list xmy1p "" $dev(xmy1n,x)] \
     [list xmg3 "" [expr {$c(A) - 0.235 - [ring xmg3]}]] [list xmg4 "" [expr {$c(A) + 0.235 + [ring xmg4]}]] \
-    xmfl xmpw xmpu xmpt] $edge(Ap) below bottom $start]
+    xmfl xmpw xmpu xmpt] $edge(Ap) below bottom $begin]
 set x [expr {max($right(An), $right(Ap)) + 0.6}]
 set right(Ap) [row {xmn1p xmn2p} $edge(Ap) below bottom $x]
 row [list [list xmn1n "" $dev(xmn1p,x)] [list xmn2n "" $dev(xmn2p,x)]] $edge(An) above top $x
@@ -183,7 +226,7 @@ set east [expr {$right(Ap) + 0.6}]
 foreach name [concat $lower xmn1n xmn2n] { tie $name $rail(0) }
 foreach name {xmy1p xmg3 xmg4 xmfl xmpw xmpu xmpt xmn1p xmn2p} { tie $name $rail(1) }
 foreach name {xmdg1 xmdg2} { shorted $name $rail(0) }
-foreach {name k} {xmy3 0 xmy1n 0 xmg5 0 xmr5 0 xmpe 1 xmn2n 1} { lead $name $k $rail(0) 0 }
+foreach {name k} {xmy3 1 xmy1n 0 xmg5 0 xmr5 0 xmpe 1 xmn2n 1} { lead $name $k $rail(0) 0 }
 foreach {name k} {xmy1p 0 xmg3 0 xmg3 2 xmg4 0 xmg4 2 xmpw 1 xmn1p 1 xmn2p 0} { lead $name $k $rail(1) 0 }
 
 # lower tier: comparator tail and series nodes
@@ -192,7 +235,7 @@ hline metal2 $under(A) [strip xmg5 1] [strip xmg1b 0]
 strap [base xmps] xmps 1 xmpe 0
 # Strips of short devices with a via on the other strip leave on m1 to a line under the
 # row, because two vias side by side break the m1 spacing.
-foreach {a b} {xmy3 xmy2 xmn1n xmn2n} {
+foreach {a b} {xmy2 xmy3 xmn1n xmn2n} {
     lead $a 1 $low(A)
     lead $b 0 $low(A)
     hline metal2 $low(A) [strip $a 1] [strip $b 0]
@@ -212,19 +255,19 @@ strap [base xmg2a] xmg2a 1 xmg2b 0
 stack $c(A) [base xmg2a] 2 3
 vline metal3 $c(A) [base xmg2a] $track(A,fz)
 via 2 $c(A) $track(A,fz)
-foreach {name k} {xmy2 1 xmr5 1 xmg4 1} { rise $name $k $track(A,fz) }
+foreach {name k} {xmy2 0 xmr5 1 xmg4 1} { rise $name $k $track(A,fz) }
 stub xmfl $track(A,fz)
-foreach {name near far} {xmpd 1 0 xmpu 0 1} {
+# The top contacts are on the odd fingers.
+foreach {name near far} {xmpd top bottom xmpu bottom top} {
     foreach side {top bottom} { bar $name $side }
-    set side [expr {$dev($name,gate) eq "both" && $name eq "xmpd" ? "top" : "bottom"}]
-    stub $name $track(A,fz) [finger $name $near] $side
-    set other [expr {$side eq "top" ? "bottom" : "top"}]
-    set x [finger $name $far]
-    stack $x [gatey $name $other] 1 3
-    vline metal3 $x [gatey $name $other] $track(A,fz)
+    set j [expr {$near eq "top" ? 1 : 0}]
+    stub $name $track(A,fz) [finger $name $j] $near
+    set x [finger $name [expr {1 - $j}]]
+    stack $x [gatey $name $far] 1 3
+    vline metal3 $x [gatey $name $far] $track(A,fz)
     via 2 $x $track(A,fz)
 }
-hline metal2 $track(A,fz) [strip xmy2 1] [finger xmpd 1]
+hline metal2 $track(A,fz) $c(A) [finger xmpd 1]
 
 # vgb
 foreach name {xmg1a xmg1b} { stub $name $track(A,vgb) }
@@ -253,7 +296,7 @@ foreach name {xmy1n xmy1p xmg2a xmg2b} { stub $name $track(A,vrep) }
 hline metal2 $track(A,vrep) $dev(xmy1n,x) $dev(xmg2b,x)
 column xmy1n 1 xmy1p 1 $track(A,nrdy)
 stub xmy2 $track(A,nrdy)
-hline metal2 $track(A,nrdy) $dev(xmy2,x) [strip xmy1n 1]
+hline metal2 $track(A,nrdy) [strip xmy1n 1] $dev(xmy2,x)
 column xmn1n 0 xmn1p 0 $track(A,pun)
 rise xmn2p 1 $track(A,pun)
 foreach side {top bottom} { bar xmpt $side }
@@ -276,28 +319,16 @@ feed A enn $dev(xmr5,x)
 feed A pre $dev(xmn1n,x)
 feed A enb $dev(xmn2n,x)
 
-
 # MIDDLE TIER
 # The current sources of vrep stand over the end of the lower tier's vrep track, so vrep
-# runs on one m3 line from that track through the source strap to the replica. The fire
-# pair and the halving pair share the firing threshold, whose resistors stand in a column
-# between them and the quiet timer, with the timer's MIM at the right end.
-
-proc resistor {name x y join} {
-    global res
-    set l [expr {$::resistor($name) / 2.0}]
-    place $name sky130_fd_pr__res_high_po_0p35 $x $y w 0.35 l $l nx 2 viagl 100 viagr 100
-    array set res [list $name,x $x $name,y $y $name,l $l]
-    set end [expr {$y + ($join eq "top" ? 1 : -1) * ($l / 2.0 + 1.0)}]
-    rect metal1 [expr {$x - 0.54}] [expr {$end - 0.15}] [expr {$x + 0.54}] [expr {$end + 0.15}]
-}
-proc segment {name side} { return [expr {$::res($name,x) + $side * 0.415}] }
-proc reach {name {margin 2.71}} { return [expr {$::resistor($name) / 4.0 + $margin}] }
+# runs on one m3 line from that track through the source strap to the replica. The
+# threshold's PMOS stand at the left end, next to their resistors, and the quiet timer at
+# the right end with its MIM.
 
 set edge(Bp) [expr {$rail(1) + 0.3}]
 set x [expr {($dev(xmy1n,x) + $dev(xmg1a,x)) / 2.0 + 0.395}]
-set right(Bp) [row [list xmq4 xmq5 [list xmq1 "" $x] xmq3 xmq2 xmvi xmvr] $edge(Bp) above top \
-    [expr {$x - [ring xmq1] - [ring xmq5] * 2 - [ring xmq4] * 2 - 0.94}]]
+set right(Bp) [row [list xmvr xmvi xmq4 xmq5 [list xmq1 "" $x] xmq3 xmq2 xmtq] $edge(Bp) above top \
+    [expr {$x - [ring xmq1] - [span {xmvr xmvi xmq4 xmq5}]}]]
 set lane(vrep) [strip xmq1 0]
 set top(B) [tracks B [expr {$edge(Bp) + [deepest {xmq4 xmq2 xmq1 xmvr}] + 0.55}] \
     {pb preb startb vbpd qramp quietb vrep vth nstart vdet nbias start}]
@@ -306,48 +337,38 @@ set middle {xmc1 xmfa xmfb xmft xmf3 xmha xmhb xmht xmhs}
 set right(Bn) [row [list [list xmc1 "" [expr {$lane(vrep) - 0.22}]] xmfa xmfb xmft xmf3 0.6 xmha xmhb xmht xmhs] \
     $edge(Bn) below bottom 0]
 set rail(2) [expr {$edge(Bn) + 2.1}]
-resistor xrc [expr {$dev(xmc1,x) - $dev(xmc1,ring) - 0.47 - 1.155}] [expr {$edge(Bn) - [reach xrc]}] bottom
-set x [expr {max($right(Bp), $right(Bn)) + 0.6 + 1.155}]
-resistor xrvt $x [expr {$edge(Bp) + [reach xrvt 3.0]}] top
-resistor xrvz [expr {$x + 2.31 + 0.47}] [expr {$edge(Bp) + [reach xrvz 3.0]}] top
-set x [expr {$res(xrvz,x) + 1.155 + 0.6}]
-set right(Bp) [row {xmtq xmq1p xmq2p} $edge(Bp) above top $x]
-row [list [list xmtr "" [expr {[strip xmtq 1] - 0.22}]] [list xmq1n "" $dev(xmq1p,x)] [list xmq2n "" $dev(xmq2p,x)]] \
-    $edge(Bn) below bottom 0
+resistor xrc [expr {$dev(xmc1,x) - $dev(xmc1,ring) - 0.47 - 0.83}] [expr {[base xmc1] - $resistor(xrc) / 2.0 - 1.0}]
+set x [expr {max($right(Bp), $right(Bn)) + 0.6}]
+set right(Bp) [row {xmq1p xmq2p} $edge(Bp) above top [expr {$x + [span xmtr]}]]
+row [list xmtr [list xmq1n "" $dev(xmq1p,x)] [list xmq2n "" $dev(xmq2p,x)]] $edge(Bn) below bottom $x
+
+# firing threshold resistors
+set vz [expr {$edge(Bp) + 1.2}]
+resistor xrvt $column(xrvt) [expr {$rail(0) + 0.3 + [reach xrvt]}]
+resistor xrvz $column(xrvz) [expr {$vz - $resistor(xrvz) / 2.0 - 1.0}]
 
 # middle tier: rails
-# Each group of PMOS devices sits in one n-well, which also runs under the vdd rail to the
-# next row, because the steps between devices of unequal width leave narrow gaps.
-proc well {names} {
-    global dev
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach name $names {
-        set h [half $name $dev($name,gate)]
-        set x1 [expr {min($x1, $dev($name,x) - $dev($name,ring) - 0.45)}]
-        set x2 [expr {max($x2, $dev($name,x) + $dev($name,ring) + 0.45)}]
-        set y1 [expr {min($y1, $dev($name,y) - $h - 0.18)}]
-        set y2 [expr {max($y2, $dev($name,y) + $h + 0.18)}]
-    }
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint nwell
-    return [list $x1 $x2]
-}
+# The n-wells of the PMOS rows on either side of the vdd rail join under it.
 lassign [well {xmy1p xmg3 xmg4 xmfl xmpw xmpu xmpt xmn1p xmn2p}] x1
-lassign [well {xmq4 xmq5 xmq1 xmq3 xmq2 xmvi xmvr}] x x2
+lassign [well {xmq4 xmq5 xmq1 xmq3 xmq2 xmvi xmvr xmtq}] x x2
 box ${x1}um [expr {$edge(Ap) - 0.3}]um ${x2}um [expr {$edge(Bp) + 0.3}]um
 paint nwell
-lassign [well {xmtq xmq1p xmq2p}] x1 x2
+lassign [well {xmq1p xmq2p}] x1 x2
 box ${x1}um [expr {$edge(Ap) - 0.3}]um ${x2}um [expr {$edge(Bp) + 0.3}]um
 paint nwell
 foreach name {xmq4 xmq5 xmq1 xmq3 xmq2 xmvi xmvr xmtq xmq1p xmq2p} { tie $name $rail(1) }
 foreach name [concat $middle xmtr xmq1n xmq2n] { tie $name $rail(2) }
 foreach {name k} {xmq4 0 xmq1 1 xmq2 1 xmvi 0 xmvr 0 xmtq 0 xmq1p 0 xmq2p 0} { lead $name $k $rail(1) 0 }
 foreach {name k} {xmf3 1 xmhs 1 xmtr 0 xmq1n 0 xmq2n 0} { lead $name $k $rail(2) 0 }
-foreach name {xrc xrvt xrvz} {
+foreach {name a b} [list xrc 1 $rail(2) xrvt -1 $rail(0) xrvz -1 $rail(0)] {
     foreach side {-1 1} {
-        set x [expr {$res($name,x) + $side * 1.155}]
-        vline metal1 $x [expr {$res($name,y) + $res($name,l) / 2.0 + 2.5}] $rail(2)
+        set x [expr {$res($name,x) + $side * 0.74}]
+        vline metal1 $x [expr {$res($name,y) + $a * ([reach $name] - 0.1)}] $b
     }
+}
+foreach name {xrc xrvz} {
+    set y [head $name -1]
+    rect metal1 [expr {$res($name,x) - 0.855}] [expr {$y - 0.15}] [expr {$res($name,x) + 0.855}] [expr {$y + 0.15}]
 }
 
 # vrep
@@ -368,12 +389,9 @@ stub xmc1 $track(B,vrep)
 hline metal2 $track(B,vrep) $dev(xmc1,x) [strip xmfa 0]
 
 # replica source
-set x [segment xrc 1]
-via 1 $x [base xmc1]
-hline metal2 [base xmc1] $x [strip xmc1 0]
+via 1 $res(xrc,x) [base xmc1]
+hline metal2 [base xmc1] $res(xrc,x) [strip xmc1 0]
 via 1 [strip xmc1 0] [base xmc1]
-set y [expr {$res(xrc,y) + $res(xrc,l) / 2.0 + 1.0}]
-rect metal1 [expr {$res(xrc,x) - 1.27}] [expr {$y - 0.15}] [segment xrc -1] [expr {$y + 0.15}]
 
 # fire pair and halving pair
 strap [base xmfa] xmfa 1 xmfb 0 xmft 0
@@ -387,23 +405,23 @@ foreach name {xmfb xmhb} {
     stack $x $rail(1) 1 3
 }
 rise xmha 0 $track(B,nstart)
-hline metal2 $track(B,nstart) [strip xmha 0] [expr {$res(xrvt,x) - 1.5}]
+hline metal2 $track(B,nstart) [strip xmha 0] [expr {$dev(xmhs,x) + 1.0}]
 
 # firing threshold
 rise xmvi 1 $track(B,vth)
-set y [expr {$edge(Bp) + 1.2}]
-foreach {name side} {xrvt 1 xrvz -1} { via 1 [segment $name $side] $y }
-hline metal2 $y [strip xmvr 1] [segment xrvz -1]
-via 1 [strip xmvr 1] $y
-set y [expr {$edge(Bp) + 2.0}]
-set x [segment xrvt -1]
-stack $x $y 1 3
-vline metal3 $x $y $track(B,vth)
-via 2 $x $track(B,vth)
 foreach name {xmfb xmhb} { stub $name $track(B,vth) }
-hline metal2 $track(B,vth) $dev(xmfb,x) $x
-set y [expr {$res(xrvz,y) - $res(xrvz,l) / 2.0 - 1.0}]
-rect metal1 [segment xrvz 1] [expr {$y - 0.15}] [expr {$res(xrvz,x) + 1.27}] [expr {$y + 0.15}]
+set y [expr {[head xrvt 1] - 0.6}]
+stack $column(xrvt) $y 1 3
+vline metal3 $column(xrvt) $y $track(B,vth)
+via 2 $column(xrvt) $track(B,vth)
+hline metal2 $track(B,vth) $column(xrvt) $dev(xmhb,x)
+via 1 $column(xrvz) $vz
+via 1 [strip xmvr 1] $vz
+hline metal2 $vz $column(xrvt) [strip xmvr 1]
+set y [expr {[head xrvt -1] + 0.6}]
+stack $column(xrvt) $y 1 3
+vline metal3 $column(xrvt) $y $vz
+via 2 $column(xrvt) $vz
 
 # quiet timer
 rise xmtq 1 $track(B,qramp)
@@ -419,7 +437,7 @@ hline metal2 $y [strip xmq2n 1] [expr {[strip xmq2n 1] + 1.0}]
 place xctq sky130_fd_pr__cap_mim_m3_1 [expr {$dev(xmq2p,x) + $dev(xmq2p,ring) + 3.0 + $mim(xctq) / 2.0 + 0.93}] \
     [expr {$edge(Bp) + 0.5 + $mim(xctq) / 2.0 + 0.2}] w $mim(xctq) l $mim(xctq)
 set x [expr {$dev(xmq2p,x) + $dev(xmq2p,ring) + 1.0}]
-hline metal2 $track(B,qramp) [strip xmtr 1] $x
+hline metal2 $track(B,qramp) [strip xmtq 1] $x
 stack $x $track(B,qramp) 2 4
 hline metal4 $track(B,qramp) $x [expr {$x + 3.0}]
 
@@ -445,7 +463,6 @@ set east [expr {max($east, $dev(xmq2p,x) + $dev(xmq2p,ring) + 3.0 + $mim(xctq) +
 # stands in a column of its own, NMOS under PMOS, so that over, overf, start and startb
 # each take one m3 line and a short track.
 
-set low(C) [expr {$rail(2) + 0.9}]
 set under(C) [expr {$rail(2) + 1.5}]
 set edge(Cn) [expr {$rail(2) + 2.1}]
 set pairs {xmo1n xmo1p xmo2n xmo2p xmln xmlp xmk2 xmk1 xmk4 xmk3 xmhr xmhq xmh1n xmh1p xmh2n xmh2p \
@@ -560,8 +577,12 @@ set east [expr {max($east, $x + 3.0 + $mim(xchq) + 1.86 + 4.0)}]
 # RAILS AND BUS
 # vss rails meet on m4 at the left edge, vdd rails at the right edge.
 
-foreach k {0 1 2 3} { rect metal1 $west [expr {$rail($k) - 0.3}] $east [expr {$rail($k) + 0.3}] }
-foreach {x a b} [list 0.6 0 2 [expr {$east - 0.6}] 1 3] {
+# The lower vdd rail stops short of the threshold resistors, whose rings are on vss.
+foreach k {0 1 2 3} {
+    set x [expr {$k == 1 ? $ground - 0.5 : $west}]
+    rect metal1 $x [expr {$rail($k) - 0.3}] $east [expr {$rail($k) + 0.3}]
+}
+foreach {x a b} [list $ground 0 2 [expr {$east - 0.6}] 1 3] {
     stack $x $rail($a) 1 4
     stack $x $rail($b) 1 4
     vline metal4 $x $rail($a) $rail($b)
@@ -592,7 +613,7 @@ foreach net {nbias pb vdet enb enn start startb} {
 pin vref metal2 [expr {$lane(preb) + 0.8}] $track(C,vref)
 pin vgb metal2 [expr {$dev(xmpd,x) + $dev(xmpd,ring) + 0.235}] $track(A,vgb)
 pin vbpd metal2 [expr {$dev(xmvr,x) - 1.8}] $track(B,vbpd)
-pin nstart metal2 [expr {$res(xrvt,x) - 1.6}] $track(B,nstart)
+pin nstart metal2 [expr {$dev(xmhs,x) + 0.9}] $track(B,nstart)
 pin quietb metal2 $dev(xmq2n,x) $track(B,quietb)
 pin quiet metal2 [expr {[strip xmq2n 1] + 0.9}] [expr {$track(B,quietb) + 0.6}]
 pin vdd metal1 [expr {$east - 1.5}] $rail(1)
@@ -603,13 +624,13 @@ pin vss metal1 [expr {$east - 1.5}] $rail(0)
 
 foreach {net layer x y} [list \
     fz metal2 $c(A) $track(A,fz) gd metal2 [strip xmg1a 0] $track(A,gd) \
-    ngs metal2 [strip xmg5 1] $under(A) nry metal2 [strip xmy3 1] $low(A) nun metal2 [strip xmn1n 1] $low(A) \
+    ngs metal2 [strip xmg5 1] $under(A) nry metal2 [strip xmy2 1] $low(A) nun metal2 [strip xmn1n 1] $low(A) \
     nrdy metal2 $dev(xmy2,x) $track(A,nrdy) npd metal2 [strip xmpd 0] [expr {[middle xmpd] - 0.85}] \
     npe metal2 [strip xmps 1] [base xmps] npu metal2 [strip xmpu 0] [middle xmpu] npw metal2 [strip xmfl 1] [base xmfl] \
     pun metal2 [strip xmn2p 1] $track(A,pun) vrep metal2 $dev(xmy1n,x) $track(A,vrep) pre metal2 $dev(xmps,x) $track(A,pre) \
     csrc metal2 [strip xmc1 0] [base xmc1] nqh metal2 [strip xmq4 1] [base xmq4] nq metal2 [strip xmq3 1] [base xmq3] \
     nfs metal2 [strip xmfa 1] [base xmfa] nsr metal2 [strip xmft 1] [base xmft] nhs metal2 [strip xmha 1] [base xmha] \
-    nhr metal2 [strip xmht 1] [base xmht] vth metal2 $dev(xmfb,x) $track(B,vth) vz metal2 [strip xmvr 1] [expr {$edge(Bp) + 1.2}] \
+    nhr metal2 [strip xmht 1] [base xmht] vth metal2 $dev(xmfb,x) $track(B,vth) vz metal2 [strip xmvr 1] $vz \
     qramp metal2 [strip xmtr 1] $track(B,qramp) cx metal2 [strip xmcaa 0] $track(C,cx) over metal2 $c(C) $track(C,over) \
     overb metal2 $dev(xmo2n,x) $track(C,overb) overf metal2 $dev(xmln,x) $track(C,overf) ncs metal2 [strip xmct 1] $under(C) \
     qhold metal2 [strip xmhr 1] $track(C,qhold) holdb metal2 $dev(xmh3n,x) $track(C,holdb) \

@@ -88,7 +88,7 @@ foreach name {xmdc1 xmdc2} { dummy $name xmcaa }
 # FLOOR PLAN
 # Three tiers share four rails, vss at the bottom. The lowest holds the bias comparator with
 # the vgb pull-up and pull-down, the middle one the replica with its current sources, the
-# fire pair, the start-tail halving pair, the firing threshold and the quiet timer, and the
+# fire pair, the start-tail pair, the firing threshold and the quiet timer, and the
 # top one the handover comparator, the full-swing stage, the latch and the preset hold.
 # The nets that several tiers share come down a bus of m3 lines at the left edge.
 # Every row's gate contacts face the channel of its tier, where the gate nets run on m2
@@ -209,9 +209,10 @@ set lower {xmy1n xmg5 xmdg1 xmg1a xmg2a xmg2b xmg1b xmdg2 xmr5 xmy2 xmy3 xmpd xm
 set right(An) [row {xmy1n xmg5 {xmdg1 bottom} xmg1a xmg2a xmg2b xmg1b {xmdg2 bottom} \
     xmr5 xmy2 xmy3 xmpd xmps xmpe} $edge(An) above top $begin]
 set c(A) [expr {($dev(xmg2a,x) + $dev(xmg2b,x)) / 2.0}]
-set top(A) [tracks A [expr {$edge(An) + [deepest {xmpd xmps xmpe xmg5}] + 0.55}] \
+set top(A) [tracks A [expr {$edge(An) + [deepest [concat $lower xmn1n xmn2n]] + 0.55}] \
     {start nbias nrdy vgb vrep enb pre enn fz gd pun}]
-set edge(Ap) [expr {$top(A) + 0.55 + [deepest {xmg3 xmpu xmpt xmfl}]}]
+set upper(A) {xmy1p xmg3 xmg4 xmfl xmpw xmpu xmpt xmn1p xmn2p}
+set edge(Ap) [expr {$top(A) + 0.55 + [deepest $upper(A)]}]
 set right(Ap) [row [list [list xmy1p "" $dev(xmy1n,x)] \
     [list xmg3 "" [expr {$c(A) - 0.235 - [ring xmg3]}]] [list xmg4 "" [expr {$c(A) + 0.235 + [ring xmg4]}]] \
     xmfl xmpw xmpu xmpt] $edge(Ap) below bottom $begin]
@@ -224,7 +225,7 @@ set rail(1) [expr {$edge(Ap) + 0.3}]
 set west 0.0
 set east [expr {$right(Ap) + 0.6}]
 foreach name [concat $lower xmn1n xmn2n] { tie $name $rail(0) }
-foreach name {xmy1p xmg3 xmg4 xmfl xmpw xmpu xmpt xmn1p xmn2p} { tie $name $rail(1) }
+foreach name $upper(A) { tie $name $rail(1) }
 foreach name {xmdg1 xmdg2} { shorted $name $rail(0) }
 foreach {name k} {xmy3 1 xmy1n 0 xmg5 0 xmr5 0 xmpe 1 xmn2n 1} { lead $name $k $rail(0) 0 }
 foreach {name k} {xmy1p 0 xmg3 0 xmg3 2 xmg4 0 xmg4 2 xmpw 1 xmn1p 1 xmn2p 0} { lead $name $k $rail(1) 0 }
@@ -330,10 +331,10 @@ set x [expr {($dev(xmy1n,x) + $dev(xmg1a,x)) / 2.0 + 0.395}]
 set right(Bp) [row [list xmvr xmvi xmq4 xmq5 [list xmq1 "" $x] xmq3 xmq2 xmtq] $edge(Bp) above top \
     [expr {$x - [ring xmq1] - [span {xmvr xmvi xmq4 xmq5}]}]]
 set lane(vrep) [strip xmq1 0]
-set top(B) [tracks B [expr {$edge(Bp) + [deepest {xmq4 xmq2 xmq1 xmvr}] + 0.55}] \
+set top(B) [tracks B [expr {$edge(Bp) + [deepest {xmvr xmvi xmq4 xmq5 xmq1 xmq3 xmq2 xmtq xmq1p xmq2p}] + 0.55}] \
     {pb preb startb vbpd qramp quietb vrep vth nstart vdet nbias start}]
-set edge(Bn) [expr {$top(B) + 0.55 + [deepest {xmc1 xmha xmhb xmht}]}]
 set middle {xmc1 xmfa xmfb xmft xmf3 xmha xmhb xmht xmhs}
+set edge(Bn) [expr {$top(B) + 0.55 + [deepest [concat $middle xmtr xmq1n xmq2n]]}]
 set right(Bn) [row [list [list xmc1 "" [expr {$lane(vrep) - 0.22}]] xmfa xmfb xmft xmf3 0.6 xmha xmhb xmht xmhs] \
     $edge(Bn) below bottom 0]
 set rail(2) [expr {$edge(Bn) + 2.1}]
@@ -349,7 +350,7 @@ resistor xrvz $column(xrvz) [expr {$vz - $resistor(xrvz) / 2.0 - 1.0}]
 
 # middle tier: rails
 # The n-wells of the PMOS rows on either side of the vdd rail join under it.
-lassign [well {xmy1p xmg3 xmg4 xmfl xmpw xmpu xmpt xmn1p xmn2p}] x1
+lassign [well $upper(A)] x1
 lassign [well {xmq4 xmq5 xmq1 xmq3 xmq2 xmvi xmvr xmtq}] x x2
 box ${x1}um [expr {$edge(Ap) - 0.3}]um ${x2}um [expr {$edge(Bp) + 0.3}]um
 paint nwell
@@ -393,7 +394,7 @@ via 1 $res(xrc,x) [base xmc1]
 hline metal2 [base xmc1] $res(xrc,x) [strip xmc1 0]
 via 1 [strip xmc1 0] [base xmc1]
 
-# fire pair and halving pair
+# fire pair and start-tail pair
 strap [base xmfa] xmfa 1 xmfb 0 xmft 0
 strap [base xmft] xmft 1 xmf3 0
 strap [base xmha] xmha 1 xmhb 0 xmht 0
@@ -482,9 +483,9 @@ foreach {n p} $pairs {
 set items {}
 foreach {n p} $pairs { lappend items [list $n "" $at($n)] }
 row $items $edge(Cn) above top 0
-set top(C) [tracks C [expr {$edge(Cn) + [deepest {xmln xmct}] + 0.55}] \
+set top(C) [tracks C [expr {$edge(Cn) + [deepest [concat xmcaa xmcba xmct xmcr [dict keys $pairs]]] + 0.55}] \
     {vdet vref nbias enn overf over overb start startb qhold holdb preb pre cx enb pb}]
-set edge(Cp) [expr {$top(C) + 0.55 + [deepest {xmcc xmo2p xmk1}]}]
+set edge(Cp) [expr {$top(C) + 0.55 + [deepest [concat xmcc xmcd [dict values $pairs]]]}]
 set items [list [list xmcc "" [expr {$c(C) - 0.235 - [ring xmcc]}]] [list xmcd "" [expr {$c(C) + 0.235 + [ring xmcd]}]]]
 foreach {n p} $pairs { lappend items [list $p "" $at($p)] }
 set right(Cp) [row $items $edge(Cp) below bottom 0]

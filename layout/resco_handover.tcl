@@ -458,6 +458,7 @@ feed B nbias $dev(xmht,x)
 feed B start $dev(xmtr,x)
 hline metal2 $track(B,vbpd) $dev(xmvr,x) [expr {$dev(xmvr,x) - 2.0}]
 set east [expr {max($east, $dev(xmq2p,x) + $dev(xmq2p,ring) + 3.0 + $mim(xctq) + 1.86 + 4.0)}]
+
 # UPPER TIER
 # The handover comparator's pair is ABBA with a dummy at each end under its mirror. Each
 # stage after it, from the full-swing inverters through the latch to the preset hold,
@@ -470,6 +471,7 @@ set pairs {xmo1n xmo1p xmo2n xmo2p xmln xmlp xmk2 xmk1 xmk4 xmk3 xmhr xmhq xmh1n
     xmh3n xmh3p xmh4n xmh4p}
 set right(Cn) [row {{xmdc1 bottom} xmcaa xmcba xmcbb xmcab {xmdc2 bottom} 0.4 xmct xmcr} $edge(Cn) above top $start]
 set c(C) [expr {($dev(xmcba,x) + $dev(xmcbb,x)) / 2.0}]
+
 # A PMOS whose strips are wider apart than its NMOS's moves over by the difference, so
 # that the two drains line up.
 set x [expr {$right(Cn) + 0.6}]

@@ -6,7 +6,6 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python
 DRAWN := resco_detector resco_varactor resco_bandbank resco_core resco_ota resco_handover
-ESTIMATED := resco_ota resco_handover
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: setup test pytest signoff signoff-cells sim plots layout extracted crossings clean
@@ -27,7 +26,7 @@ pytest: setup
 signoff: setup extracted model
 	signoff run signoff/resco.toml
 
-signoff-cells: layout $(ESTIMATED:%=build/schematic/%.spice)
+signoff-cells: layout
 	status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
 
 # every drawn cell's GDS, from its own script
@@ -39,14 +38,6 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
-
-# The wire estimates in a schematic are ideal capacitors, which LVS refuses, so the cells in
-# ESTIMATED are matched against copies without them.
-build/schematic/%.spice: spice/%.spice
-	@mkdir -p $(@D)
-	grep -v 'wire estimate$$' $< > $@
-
-$(ESTIMATED:%=build/extracted/%.merged.spice): build/extracted/%.merged.spice: build/schematic/%.spice
 
 # the drawn cells as the whole-circuit benches simulate them
 extracted: $(DRAWN:%=build/extracted/%.merged.spice)

@@ -18,7 +18,7 @@ size xmft nfet 3 0.5
 size xmf3 nfet 1 0.15
 size xmha nfet 4 0.5
 size xmhb nfet 4 0.5
-size xmht nfet 4 0.5
+size xmht nfet 6.4 0.5
 size xmhs nfet 1 0.15
 size xmg1 nfet 1 1
 size xmg2 nfet 1 1
@@ -49,8 +49,8 @@ size xmcc pfet 2 0.15
 size xmcd pfet 2 0.15
 size xmct nfet 4 0.5
 size xmcr nfet 0.42 0.15
-size xmo1p pfet 0.84 0.15
-size xmo1n nfet 0.42 0.15
+size xmo1p pfet 2 0.15
+size xmo1n nfet 2 0.5
 size xmo2p pfet 2 0.15
 size xmo2n nfet 1 0.15
 size xmlp pfet 1 0.15
@@ -516,8 +516,8 @@ vline metal3 $c(C) [base xmcba] $track(C,over)
 via 2 $c(C) $track(C,over)
 rise xmcr 0 $track(C,over)
 rise xmcd 0 $track(C,over)
-foreach name {xmo1n xmo1p} { stub $name $track(C,over) }
-hline metal2 $track(C,over) $c(C) $dev(xmo1n,x)
+stub xmo1p $track(C,over)
+hline metal2 $track(C,over) $c(C) $dev(xmo1p,x)
 foreach {name k} {xmcaa 0 xmcab 1 xmcc 1} { rise $name $k $track(C,cx) }
 foreach name {xmcc xmcd} { stub $name $track(C,cx) }
 hline metal2 $track(C,cx) [strip xmcaa 0] [strip xmcab 1]
@@ -525,6 +525,7 @@ foreach name {xmcaa xmcab} { stub $name $track(C,vdet) }
 foreach name {xmcba xmcbb} { stub $name $track(C,vref) }
 hline metal2 $track(C,vref) [expr {$lane(preb) + 0.6}] $dev(xmcbb,x)
 stub xmct $track(C,nbias)
+stub xmo1n $track(C,nbias)
 stub xmcr $track(C,enn)
 
 # full-swing stage and latch
@@ -567,7 +568,7 @@ hline metal4 $track(C,qhold) $x [expr {$x + 3.0}]
 
 # shared nets
 feed C vdet $dev(xmcab,x)
-feed C nbias $dev(xmct,x)
+feed C nbias $dev(xmo1n,x)
 feed C enn $dev(xmcr,x)
 feed C start $dev(xmh2n,x)
 feed C enb $dev(xmlp,x)

@@ -6,10 +6,10 @@ source layout/common.tcl
 
 # SIZES
 
-size xm1 nlvt 2 1
-size xm2 nlvt 2 1
-size xm3 pfet 4 1
-size xm4 pfet 4 1
+size xm1 nlvt 2.5 1
+size xm2 nlvt 2.5 1
+size xm3 pfet 5 1
+size xm4 pfet 5 1
 size xm5 nfet 4 0.5 2   ;# two fingers, so the row keeps the pair's height
 size xm8 nfet 1 0.15
 set mim 42

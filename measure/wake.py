@@ -20,6 +20,8 @@ KICK = 5e-9  # start-up current skips the kick and the charging of Ctail
 CONDUCTION_FRACTION = 0.05
 PRESET_DELAY = 20e-9  # the preset's distance from final is read this long after the handover
 STEP_MIN = 5e-3  # a vtune move of at least this much after enable is the Kvco step
+STEP_BIN = 20e-9  # about 32 cycles of the 2fo ripple on the pin, so a bin mean holds it within 2 mV
+STEP_SEARCH = 200e-9  # the step is looked for this long after enable, past the start
 STEP_SETTLE = 60e-9  # the varactor gates settle within this after the step
 
 
@@ -31,12 +33,21 @@ def enable_time(time, en):
 
 
 def vtune_step(time, vtune, enable):
-    after = time >= enable
-    moved = np.flatnonzero(after & (np.abs(vtune - vtune[after][0]) >= STEP_MIN))
-    if len(moved) == 0:
-        raise MeasureError(f"vtune never moves by {STEP_MIN * 1e3:g} mV after enable, so there is no step for Kvco")
-    step = time[moved[0]]
-    if time[-1] - step < STEP_SETTLE + 2 * FINAL / 5:
+    """Start of the vtune step after enable, from means over bins of STEP_BIN.
+
+    The pin carries the tank's ripple through its source resistance, so single samples move by
+    far more than the step; the bin means do not.
+    """
+    edges = np.arange(enable + STEP_SEARCH, time[-1], STEP_BIN)
+    if len(edges) < 3:
+        raise MeasureError("the record after enable is too short to find the vtune step")
+    means = np.array([mean(time, vtune, first, first + STEP_BIN) for first in edges[:-1]])
+    jumps = np.flatnonzero(np.abs(np.diff(means)) >= STEP_MIN)
+    if len(jumps) == 0:
+        raise MeasureError(f"vtune never moves by {STEP_MIN * 1e3:g} mV between {STEP_BIN * 1e9:g} ns means after enable, "
+                           "so there is no step for Kvco")
+    step = edges[jumps[0]]  # the bin before the first jump, so the final window ends before the step
+    if time[-1] - step < STEP_SETTLE + STEP_BIN + 2 * FINAL / 5:
         raise MeasureError(f"the record ends {1e9 * (time[-1] - step):.0f} ns after the vtune step, too soon for Kvco")
     return step
 
@@ -64,8 +75,8 @@ def frequency_settled(time, outd, enable, end):
 
 def kvco_ppm_per_v(time, outd, vtune, step, final):
     """Output frequency change per volt of vtune after the step, in ppm of the final frequency."""
-    after = frequency(*clip(time, outd, step + STEP_SETTLE, time[-1]), "outd after the vtune step")
-    move = mean(time, vtune, step + STEP_SETTLE, time[-1]) - mean(time, vtune, step - FINAL, step)
+    after = frequency(*clip(time, outd, step + STEP_BIN + STEP_SETTLE, time[-1]), "outd after the vtune step")
+    move = mean(time, vtune, step + STEP_BIN + STEP_SETTLE, time[-1]) - mean(time, vtune, step - FINAL, step)
     return (after / final - 1) * 1e6 / move
 
 

@@ -21,12 +21,12 @@ xmfb vdd vth nfs vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xmft nfs nbias nsr vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 30 uA, down to the class-C level
 xmf3 nsr start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* START TAIL HALVING
-* The same threshold takes 40 uA of the start diode's 80 uA, so the start tail halves for
-* the last part of the rise and the envelope overshoots less.
+* START TAIL CUT
+* The same threshold takes 64 uA of the start diode's 85 uA, so the start tail drops to a
+* quarter for the last part of the rise and the envelope overshoots less.
 xmha nstart vdet nhs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmhb vdd vth nhs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmht nhs nbias nhr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 40 uA
+xmht nhs nbias nhr vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38   $ 64 uA
 xmhs nhr start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIAS COMPARATOR
@@ -78,9 +78,11 @@ xmcr over enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * FULL-SWING STAGE
 * over cannot fall much below 0.4 V, where the latch's pull-down would already conduct, so
-* two inverters square it first and the latch sees the comparator's balance point.
-xmo1p overb over vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmo1n overb over vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* over first drives a PMOS against a 20 uA sink. That PMOS runs at the mirror's density, so
+* it switches where over crosses the comparator's balance point rather than at an
+* inverter's threshold, which the comparator's gain of about 5 would have moved by 60 mV.
+xmo1p overb over vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo1n overb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 uA
 xmo2p overf overb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmo2n overf overb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -119,20 +121,4 @@ xmq1p quietb qramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xmq1n quietb qramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmq2p quiet quietb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmq2n quiet quietb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* WIRE ESTIMATES
-cwvgb vgb vss 70f   $ wire estimate
-cwvrep vrep vss 23f   $ wire estimate
-cwcsrc csrc vss 14f   $ wire estimate
-cwfz fz vss 10f   $ wire estimate
-cwgd gd vss 6f   $ wire estimate
-cwnpu npu vss 6f   $ wire estimate
-cwnpw npw vss 9f   $ wire estimate
-cwnpd npd vss 4f   $ wire estimate
-cwst start vss 19f   $ wire estimate
-cwstb startb vss 22f   $ wire estimate
-cwover over vss 8f   $ wire estimate
-cwcx cx vss 5f   $ wire estimate
-cwvz vz vss 7f   $ wire estimate
-cwvth vth vss 7f   $ wire estimate
-cwvdet vdet vss 6f   $ wire estimate
 .ends resco_handover

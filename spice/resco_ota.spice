@@ -1,11 +1,11 @@
 .subckt resco_ota vdet vref vgb nbias enn vdd vss
 
 * ERROR AMPLIFIER
-xm1 nx vref ns vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 vgb vdet ns vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3 nx nx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 vgb nx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5 ns nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 40 uA
+xm1 nx vref ns vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2 vgb vdet ns vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm3 nx nx vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm4 vgb nx vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm5 ns nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ 40 uA, a loop time constant near 30 ns with the compensation
 
 * COMPENSATION
 xcc vgb vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42   $ 3.5 pF, with the gate networks a 3 MHz crossover
@@ -16,9 +16,4 @@ xcc vgb vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42   $ 3.5 pF, with the gate netwo
 * mixer's RF node below ground.
 xm8 vgb enn vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE ESTIMATES
-cwvgb vgb vss 100f   $ wire estimate
-cwnx nx vss 10f   $ wire estimate
-cwns ns vss 4f   $ wire estimate
-cwvdet vdet vss 6f   $ wire estimate
 .ends resco_ota

@@ -64,8 +64,12 @@ def vgb_time(vgb_tau):
 
 
 def frequency_time(tau):
-    # the final value is the mean over the 100 ns before the vtune step, still a little above FO
-    final = SHIFT * tau * (np.exp(-(STEP - 100e-9) / tau) - np.exp(-STEP / tau)) / 100e-9
+    # the final window ends where the bins first see the vtune step, and its mean is still a
+    # little above FO
+    data = wake_data(40e-9, 20e-9)
+    end = wake.vtune_step(data["time"], data["vtune"], ENABLE) - ENABLE
+    assert STEP - 2 * wake.STEP_BIN <= end <= STEP
+    final = SHIFT * tau * (np.exp(-(end - 100e-9) / tau) - np.exp(-end / tau)) / 100e-9
     return tau * np.log(SHIFT / (final + 100e-6 * (1 + final)))
 
 
@@ -180,6 +184,14 @@ def test_copy_distance_and_kvco(copy):
     assert figures["copy_ppm"] == pytest.approx(-KVCO * copy, rel=0.02)
 
 
+def test_vtune_ripple_does_not_hide_the_step():
+    # the pin carries the tank's 2fo through its source resistance, far larger than the step
+    data = wake_data(40e-9, 20e-9)
+    data["vtune"] = data["vtune"] + 0.19 * np.sin(2 * TWO_PI * FO * data["time"])
+    figures = wake.figures(data)
+    assert figures["kvco_ppm_v"] == pytest.approx(KVCO, rel=0.03)
+
+
 def test_no_vtune_step_fails():
     data = wake_data(40e-9, 20e-9)
     data["vtune"] = np.full_like(data["time"], 0.9)
@@ -189,7 +201,7 @@ def test_no_vtune_step_fails():
 
 def test_step_too_late_fails():
     data = wake_data(40e-9, 20e-9)
-    data["vtune"] = np.where(data["time"] > data["time"][-1] - 20e-9, 0.92, 0.9)
+    data["vtune"] = np.where(data["time"] > data["time"][-1] - 70e-9, 0.92, 0.9)
     with pytest.raises(MeasureError, match="too soon for Kvco"):
         wake.figures(data)
 

@@ -134,7 +134,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **Cause:** the top edge needs code 0, the furthest from the two survey codes, where the survey's linear-in-code model is least exact, and one Newton step on vtune from the survey's parabola did not close the gap.
 - **Fix:** the search may rerun twice. The window stays at 5 MHz.
 
-## Start current below twice the class-C current at ss_cold (open)
+## Start current below twice the class-C current at ss_cold
 
 - **Failed:** with the drawn cells the wake bench gives a start ratio of 1.74 at ss_cold, against 2. The schematic gave 2.19. The crossings give 1.43 to 1.70 on the slow process at 1.62 V, cold and hot, and at 1.8 V with the passives low.
 - **Cause:** at ss and 1.62 V the start phase lasts about 12 ns. vgb waits at vref (0.9 V) in sleep and the preset raises it to the class-C level (1.27 V) through three series PMOS, so for the first 3 to 5 ns the tail node is below 0.3 V and the start tail runs in triode. The drawn core's extra gate capacitance slows the rise further.
@@ -147,13 +147,59 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **Attempt 5:** a larger nstart kick (0.8 pF in place of 0.25 pF), so that nstart is near 0.8 V 2 ns after enable at ss_cold: start ratio 2.21 at ss_cold and 3.22 at tt, but 4.20 at ff_hot, where the kick overshoots nstart's working point and the start peak reached 2.53 V gate to drain against the 2.3 V start-stress row. A kick sized in between leaves ss_cold below 2 (1.98 at 0.5 pF in a 90 ns run) or ff_hot near the stress bound.
 - **Also tried, in 90 ns runs at ss_cold:** a start diode three and five times wider at three and five times the current, with the start tail's ratio kept, so that nstart charges faster. The wider PMOS source loads pb, so nstart came up later and the handover took 31 ns at three times, and did not come within 90 ns at five.
 - **Next:** a start that reaches its working point at every corner without overshoot, for example the nstart kick clamped by a replica of nstart's working point, or the vdd sleep hold in the drawn OTA, now that the common-gate mixer recovers from the tail's fall within a few ns.
+- **Fix:** none of these was the cause. The start tail's own bias came up late (next entry).
 
-## The handover comparator trips before vdet reaches vref (open)
+## The handover comparator tripped before vdet reached vref
 
 - **Seen:** on the OTA's own bench, the handover latch clears start with vdet some 42 mV below vref at tt and 134 mV below at ff_hot.
 - **Cause:** the comparator's output (over) hangs from its input pair's common source, so with vdet below vref it cannot fall much below about 0.4 V. The latch's pull-down (xmln) then already conducts, and at ff_hot its low threshold lets it beat the weak keeper early.
 - **Consequence:** the start tail is cut a little before the loop's error crosses zero, which offsets part of the detector's lag and keeps the envelope overshoot down, but the trip point moves with process and it shortens the start window at every corner.
-- **Next:** an inverter between over and the latch, so the latch sees a full swing, with the trip point then set on purpose below vref if the overshoot needs it. It needs the drawn OTA changed.
+- **Fix:** the start controller moved into a cell of its own, resco_handover, and two inverters now square over before the latch's pull-down, so the latch trips at the comparator's balance point. The cell's own bench holds the trip point within 10 mV of vref.
+
+## The start tail came up late on the slow process
+
+- **Failed:** at ss and 1.62 V no core current flowed for the first 6 ns after enable, whatever was done to nstart, vgb or the gates. With vgb held at vdd in sleep (so that the pair conducts from the first ns) the start ratio was still 1.90 at ss_cold and 1.70 at the ss_cold_low crossing, and a start diode at 130 uA reached only 2.0 there.
+- **Cause:** every PMOS source hangs on pb, whose master ran at 20 uA. The enable kick leaves pb about 0.2 V short of its working point at 1.62 V, and 20 uA took some 8 ns to pull it the rest of the way, so the start diode, the replica and its sources all ran at 60 to 75% of their currents through most of the start. The attempts on nstart's kick, vgb's sleep level, the gate resistors (1.5 kohm, a scratch copy of the core) and a faster preset comparator each gained under 0.1.
+- **Fix:** the pb master runs at 100 uA (five units), so pb settles within a few ns. The start diode then came down from 100 to 85 uA, because with pb fast the start at ff_hot overshot to a 2.40 V gate-drain peak. The start ratio is 2.84, 2.47 and 2.77 at tt, ss_cold and ff_hot in 700 ns scratch wake runs (start controller and OTA from their schematics with wire estimates, other drawn cells extracted), and 2.03 to 2.08 at the slow crossings.
+
+## The start overshoot at ff_hot against the start current on the slow process
+
+- **Failed:** every change that raised the start ratio at the slow crossings raised the start peak at ff_hot: 90 uA in the start diode gave 2.26 at ss_cold_low and a 2.303 V gate-drain peak at ff_hot, against the 2.3 V row.
+- **Cause:** the start tail is a fixed current, while the class-C current it is compared with grows with the regulated swing, which is largest with the passives low. At ff the envelope grows e-fold in under 1 ns and outruns the detector and the latch.
+- **Fix:** a second pair on the firing threshold takes three quarters of the start diode's current once vdet has made about 65% of its rise, so the last part of the rise is slower. With 85 uA in the diode the ff_hot peak is 2.267 V and the ratio 2.05 with the passives low.
+
+## The preset landed on the extracted OTA 120 mV high
+
+- **Failed:** the landed OTA put vgb 120 mV above its final value at tt and 190 mV at ff_hot after the handover, while its schematic landed within 5 mV at tt.
+- **Cause:** the bias comparator's output fz slews at about 0.2 V/ns, and with the layout's wiring on vrep, fz and vgb it was still turning the pull-down on when the latch ended the preset. The replica (ten fingers over 9 kohm at 50 uA) also sat 15 to 60 mV above the class-C level across the corners.
+- **Fix:** the schematic now carries wire estimates on the controller's nodes, so it shows the same lag; the replica is one 5 um finger over 4.5 kohm at 60 uA, within 15 mV of the class-C level at tt, ss_cold and ff_hot (DC runs of the replica); the preset holds vgb on that level for about 25 ns after the handover; and the OTA runs at two and a half times its former gm, so the loop finishes what is left with a time constant near 30 ns.
+
+## A faster preset comparator pulled vgb down at enable
+
+- **Failed:** with 40 uA in the bias comparator vgb fell to 0.79 V 4.5 ns after enable at ss_cold.
+- **Cause:** the comparator woke before the replica had come up, saw vgb above vrep and pulled it towards a level that was still rising.
+- **Fix:** fz is held low until vrep passes an inverter's threshold, and the comparator stays at 20 uA.
+
+## The varactor bias copy's capacitor measured 5 fF
+
+- **Failed:** the first quiet copy of vref rippled by 25 mV at 2fo.
+- **Cause:** the 40 pF MOS capacitor had its gate and drain swapped in the instance line, so its gate sat on ground.
+- **Fix:** drain, gate, source and body in the kit's order.
+
+## The bypass of the varactor bias copy was open at ss_cold
+
+- **Failed:** the copy sat 1.1 mV below vref at ss_cold with the bypass closed, and held that when the quiet timer opened it.
+- **Cause:** a transmission gate of regular devices at 0.9 V with a 1.62 V supply has almost no overdrive at ss and -40 C.
+- **Fix:** low-threshold devices in the bypass, and the quiet timer moved from about 120 to about 250 ns after the handover so that the start's pumping has ended. The copy now ends within 0.3 mV of vref at the three CI corners.
+
+## The detector's bias carries flicker into the loop (open)
+
+- **Failed:** the first full phase-noise estimate gave -101.6 dBc/Hz at tt, against the -108 row (pn bench on the start controller and OTA schematics).
+- **Cause:** vbpd, which biases the detector's gates, carries about 90 nV/rtHz at 1 MHz from the nbias master and the replica's 2/0.5 NMOS mirror, and the detector passes it to vdet about 3.6 times over. The detector's own noise (its 30 kohm gate resistors and channel noise, power-averaged over 16 phases of the cycle, an upper bound) is about 140 nV/rtHz on its own.
+- **Attempt 1:** a 250 kohm, 20 pF filter near 30 kHz between vbpd and the detector's gates, bypassed through the start. The detector's gates pump charge as the swing changes, and behind the filter that charge came back slowly, so the step bench's vgb overshoot rose to 30.5% at the ff_cold_high crossing (19.1% without it).
+- **Attempt 2:** a 52.5 kohm poly resistor feeding the replica in place of the mirror. It adds no flicker, but the replica's current fell, the loop regulated 1.12 V at tt instead of 0.87 V, and the class-C current rose so far that the start ratio fell to 1.61 at the ss_hot_low crossing.
+- **Attempt 3:** a long replica source (4.2/2) with its gate taken from nbias through a 250 kohm, 4 pF filter, bypassed through the start. The bypass put the 4 pF on nbias at enable, nbias took some 100 ns to come up, and the handover came 120 ns after enable at every corner. The detector's noise with its bias filtered was 139 nV/rtHz.
+- **Next:** a quieter nbias master (a long device with its mirror copies at the same length), or a detector whose gain to its bias is lower.
 
 ## Conduction above 180 degrees at the fast crossings (open)
 

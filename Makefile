@@ -26,8 +26,16 @@ pytest: setup
 signoff: setup extracted model
 	signoff run signoff/resco.toml
 
+# The cells' configurations are short and run side by side, each on one core, once the
+# whole-circuit sign-off is done. Each prints its table when all have finished.
 signoff-cells: layout
-	status=0; for cell in $(DRAWN); do signoff run signoff/$$cell.toml || status=1; done; exit $$status
+	@mkdir -p build/signoff-cells
+	@pids=""; for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml -j 1 > build/signoff-cells/$$cell.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for cell in $(DRAWN); do cat build/signoff-cells/$$cell.log; done; \
+	exit $$status
 
 # every drawn cell's GDS, from its own script
 layout: $(DRAWN:%=build/layout/%.gds)

@@ -1,46 +1,78 @@
 tune: output frequency at every band code, vtune 0.2 and 1.6 V
 .include harness.sp
 
-.param band0_set=0 band1_set=0 band2_set=0
+.param vtune_set=0.2 band0_set=0 band1_set=0 band2_set=0 on0=1 on1=1 on2=1
 
 * STIMULUS
 ven enp 0 pwl(0 0 10n 0 10.2n {vdd})
-vtn vtp 0 pwl(0 0.2 270n 0.2 271n 1.6)
+vtn vtp 0 {vtune_set}
 vrf vrp 0 0.9
+
+* BAND CODE STEPS
+* Each run holds vtune and starts from an operating point on one code, which it holds until
+* 200 ns after enable. It then turns bank bits on at the times on0 to on2, 100 ns apart, and
+* never turns one off. Once the quiet timer has opened, a vtune step moves the varactors' bias
+* copy, which takes microseconds to return. An off cell takes its bias through the PMOS of
+* its bias inverter, which passes only nanoamperes, so a cell turned off in a run keeps its
+* drain and source near vlo for tens of microseconds.
+vb0 b0l 0 pwl(0 0 {on0} 0 {on0 + 1e-9} {vdd})
+vb1 b1l 0 pwl(0 0 {on1} 0 {on1 + 1e-9} {vdd})
+vb2 b2l 0 pwl(0 0 {on2} 0 {on2 + 1e-9} {vdd})
 
 .control
 set wr_singlescale
 set wr_vecnames
 set appendwrite
 option numdgt=8
-save v(outp) v(outn) v(xdut.ta) v(xdut.tb)
+save v(outp) v(outn) v(xdut.ta) v(xdut.tb) v(xdut.vrefq) v(vref)
 
-* One wake-up for each band code, vtune 0.2 V then 1.6 V. Each record is shifted by
-* 420 ns a code and appended to tune.txt, so benches/tune_windows.txt reads it as one run.
-let code = 0
-while code < 8
+* RUNS
+* Codes 0, 1, 3, 7, then 2, 6, then 4, 5, at each vtune. Each record is shifted past the
+* ones before it and appended to tune.txt, so that benches/tune_windows.txt reads them as one.
+compose run_vtune values 0.2 0.2 0.2 1.6 1.6 1.6
+compose run_code values 0 2 4 0 2 4
+compose run_on0 values 2.1e-7 1 2.1e-7 2.1e-7 1 2.1e-7
+compose run_on1 values 3.1e-7 1 1 3.1e-7 1 1
+compose run_on2 values 4.1e-7 2.1e-7 1 4.1e-7 2.1e-7 1
+compose run_stop values 5.1e-7 3.1e-7 3.1e-7 5.1e-7 3.1e-7 3.1e-7
+let offset = 0
+let number = 0
+while number < 6
+  let volts = run_vtune[number]
+  let code = run_code[number]
   let bit0 = code - 2 * floor(code / 2)
   let bit1 = floor(code / 2) - 2 * floor(code / 4)
   let bit2 = floor(code / 4)
+  let first = run_on0[number]
+  let second = run_on1[number]
+  let third = run_on2[number]
+  let finish = run_stop[number]
+  alterparam vtune_set = $&volts
   alterparam band0_set = $&bit0
   alterparam band1_set = $&bit1
   alterparam band2_set = $&bit2
+  alterparam on0 = $&first
+  alterparam on1 = $&second
+  alterparam on2 = $&third
   reset
-  tran 5p 420n 200n 5p
+  tran 5p $&finish 150n 10p
   let outd = v(outp) - v(outn)
   let cored = v(xdut.ta) - v(xdut.tb)
-  let shifted = time + 420n * const.code
+  let copy = v(xdut.vrefq) - v(vref)
+  let shifted = time + const.offset
   set record = $curplot
   setplot new
   let time = {$record}.shifted
   let outd = {$record}.outd
   let cored = {$record}.cored
+  let copy = {$record}.copy
   setscale time
-  wrdata tune.txt outd cored
+  wrdata tune.txt outd cored copy
   unset wr_vecnames
   destroy $record
   setplot const
-  let code = code + 1
+  let offset = offset + finish
+  let number = number + 1
 end
 .endc
 .end

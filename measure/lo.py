@@ -7,7 +7,7 @@ from .signal import envelope, envelope_mean, frequency, tone_powers
 from .waveform import MeasureError, clip, mean, read_wrdata, stress_peaks
 
 COLUMNS = ("outd", "cored", "idd")
-WINDOW = 200e-9
+WINDOW = 100e-9
 
 
 def figures(data, window=WINDOW):
@@ -37,7 +37,7 @@ def figures(data, window=WINDOW):
 def main(argv=None):
     arguments = cli.parser("lo", "Steady-state figures of the LO: frequency ratio, spurs, swing, supply current.")
     arguments.add_argument("--window", type=float, default=WINDOW, metavar="SECONDS",
-                           help="measure over the last SECONDS of the run (default 200e-9)")
+                           help=f"measure over the last SECONDS of the run (default {WINDOW:g})")
     args = arguments.parse_args(argv)
     return cli.run(lambda: figures(read_wrdata(cli.input_path(args.file, "lo"), COLUMNS), args.window))
 

@@ -1,11 +1,10 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import cli, lo, stress
+from . import cli, lo, ngspice, stress
 from .signal import frequency
 from .waveform import MeasureError, clip, read_wrdata
 
@@ -15,13 +14,12 @@ TOLERANCE = 5e6  # the output must land this close to each edge
 CODES = range(8)
 VTUNE = (0.2, 1.6)
 SURVEY_CODES = (2, 5)
-SURVEY_VTUNE = (0.9, 0.4, 1.4)
-FIRST = 250e-9  # survey time at the first setting, measured over its last 70 ns
-STEP = 100e-9  # survey time at each vtune after the first
-SETTLE = 50e-9  # survey time left for the tank to settle after a vtune step
-FINAL_STOP = 500e-9
-FINAL_START = 280e-9  # records start here, so lo.figures takes its window from 300 ns on
-RERUNS = 2  # the survey's model is least exact far from the survey codes
+SURVEY_VTUNE = (0.9, 0.55, 1.25)  # the setting seldom leaves this span, where a parabola holds best
+SURVEY_STOP = 130e-9  # each survey point is a wake of its own from enable at 10 ns
+SURVEY_WINDOW = 40e-9
+FINAL_STOP = 250e-9  # swing, spurs and current hold within 0.3% and 0.1 dB from 150 ns on
+FINAL_START = FINAL_STOP - lo.WINDOW - 10e-9
+RERUNS = 2  # the survey's vtune parabola is least exact far from 0.9 V
 COLUMNS = ("outd", "cored", "idd") + stress.COLUMNS
 
 SAVES = {
@@ -44,14 +42,7 @@ def harness():
     return text.replace(".include ../spice/resco_top.spice", f".include {top}")
 
 
-def deck(code, vtune_points, stop, start, columns, record):
-    # vtune_points is a list of (time, volts); vtune steps take 1 ns through the pin's 1 kohm
-    pwl = []
-    for time, volts in vtune_points:
-        if pwl:
-            pwl.append(f"{time:.4e} {pwl[-1].split()[1]}")
-            time += 1e-9
-        pwl.append(f"{time:.4e} {volts:.4f}")
+def deck(code, vtune, stop, start, columns, record):
     saves = sorted({token for name in columns for token in SAVES[name].replace("-", " ").replace("+", " ").split()
                     if token.startswith(("v(", "vdd#", "viref#"))})
     lets = "\n".join(f"let {name} = {SAVES[name]}" for name in columns)
@@ -62,14 +53,14 @@ def deck(code, vtune_points, stop, start, columns, record):
 {harness()}
 .param band0_set={bits[0]} band1_set={bits[1]} band2_set={bits[2]}
 ven enp 0 pwl(0 0 10n 0 10.2n {{vdd}})
-vtn vtp 0 pwl({' '.join(pwl)})
+vtn vtp 0 {vtune:.4f}
 vrf vrp 0 0.9
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save {' '.join(saves)}
-tran 5p {stop:.4e} {start:.4e} 5p
+tran 5p {stop:.4e} {start:.4e} {ngspice.MAX_STEP:.4e}
 {lets}
 wrdata {record} {' '.join(columns)}
 .endc
@@ -77,20 +68,17 @@ wrdata {record} {' '.join(columns)}
 """
 
 
-def simulate(folder, name, code, vtune_points, stop, start, columns):
-    path = Path(folder)
-    record = path / f"{name}.txt"
-    (path / f"{name}.sp").write_text(deck(code, vtune_points, stop, start, columns, record))
-    with open(path / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=path, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not record.exists():
-        raise MeasureError(f"ngspice failed in run {name}, see {path / (name + '.log')}")
-    return read_wrdata(record, columns)
+def simulate(folder, name, code, vtune, stop, start, columns):
+    record = f"{name}.txt"
+    ngspice.run(folder, name, deck(code, vtune, stop, start, columns, record), records=[record])
+    return read_wrdata(Path(folder) / record, columns)
 
 
 # TUNING MODEL
-# The tank capacitance is taken as linear in the band code and smooth in vtune, so 1/f^2 is
-# a + b (code - 5) + q(vtune), with q a parabola through the three vtune points at code 5.
+# The tank capacitance is taken as smooth in vtune and as linear in the band code, so 1/f^2 is
+# a + b (code - 5) + q(vtune), with q a parabola through the three vtune points at code 5. The
+# bank is not exactly additive, so a code that the survey has run at the first vtune takes its
+# own offset from that run instead of the line.
 
 def output_frequency(data, start, stop):
     return 3 * frequency(*clip(data["time"], data["cored"], start, stop), "cored")
@@ -104,13 +92,19 @@ def tuning_model(low_code, high_code):
     return per_code, parabola
 
 
-def setting(target, per_code, parabola):
-    """Band code and vtune for a target output frequency, the vtune nearest mid-range."""
+def setting(target, per_code, parabola, surveyed=None):
+    """Band code and vtune for a target output frequency, the vtune nearest mid-range.
+
+    surveyed maps a code to its output frequency at the first survey vtune.
+    """
+    surveyed = surveyed or {}
     grid = np.linspace(*VTUNE, 281)
-    curve = np.polyval(parabola, grid)
+    curve = np.polyval(parabola, grid) - np.polyval(parabola, SURVEY_VTUNE[0])
+    top = np.polyval(parabola, SURVEY_VTUNE[0])
     best = None
     for code in CODES:
-        residual = curve + per_code * (code - SURVEY_CODES[1]) - 1 / target ** 2
+        offset = 1 / surveyed[code] ** 2 if code in surveyed else top + per_code * (code - SURVEY_CODES[1])
+        residual = curve + offset - 1 / target ** 2
         sign = np.sign(residual)
         crossings = np.flatnonzero(sign[:-1] != sign[1:])
         for i in crossings:
@@ -129,22 +123,25 @@ def slope(parabola, vtune):
 
 # SEARCH
 
+def survey_point(folder, name, code, vtune):
+    data = simulate(folder, name, code, vtune, SURVEY_STOP, SURVEY_STOP - SURVEY_WINDOW - 10e-9, ("cored",))
+    return output_frequency(data, SURVEY_STOP - SURVEY_WINDOW, SURVEY_STOP)
+
+
 def search(folder):
-    survey_stop = FIRST + STEP * (len(SURVEY_VTUNE) - 1)
-    low = simulate(folder, "survey_low", SURVEY_CODES[0], [(0, SURVEY_VTUNE[0])], FIRST, 150e-9, ("cored",))
-    points = [(0, SURVEY_VTUNE[0])] + [(FIRST + STEP * i, v) for i, v in enumerate(SURVEY_VTUNE[1:])]
-    high = simulate(folder, "survey_high", SURVEY_CODES[1], points, survey_stop, 150e-9, ("cored",))
-    high_code = [output_frequency(high, FIRST - 70e-9, FIRST)]
-    for i in range(1, len(SURVEY_VTUNE)):
-        end = FIRST + STEP * i
-        high_code.append(output_frequency(high, end - STEP + SETTLE, end))
-    per_code, parabola = tuning_model(output_frequency(low, FIRST - 70e-9, FIRST), high_code)
+    low_code = survey_point(folder, "survey_low", SURVEY_CODES[0], SURVEY_VTUNE[0])
+    high_code = [survey_point(folder, f"survey_high{n}", SURVEY_CODES[1], volts) for n, volts in enumerate(SURVEY_VTUNE)]
+    per_code, parabola = tuning_model(low_code, high_code)
+    surveyed = {SURVEY_CODES[0]: low_code, SURVEY_CODES[1]: high_code[0]}
 
     results = {}
     for edge, target in EDGES.items():
-        code, vtune = setting(target, per_code, parabola)
+        code, vtune = setting(target, per_code, parabola, surveyed)
+        while code not in surveyed:
+            surveyed[code] = survey_point(folder, f"survey_code{code}", code, SURVEY_VTUNE[0])
+            code, vtune = setting(target, per_code, parabola, surveyed)
         for attempt in range(RERUNS + 1):
-            data = simulate(folder, f"lo_{edge}", code, [(0, vtune)], FINAL_STOP, FINAL_START, COLUMNS)
+            data = simulate(folder, f"lo_{edge}", code, vtune, FINAL_STOP, FINAL_START, COLUMNS)
             figures = lo.figures(data)
             landed = frequency(*clip(data["time"], data["outd"], FINAL_STOP - lo.WINDOW, FINAL_STOP), "outd")
             if abs(landed - target) <= TOLERANCE:
@@ -158,6 +155,7 @@ def search(folder):
         figures[f"code_{edge}"] = code
         figures[f"vtune_{edge}"] = vtune
         figures[f"fout_{edge}_ghz"] = landed / 1e9
+        figures[f"runs_{edge}"] = attempt + 1
         results[edge] = figures
     return results
 
@@ -174,7 +172,7 @@ def worst(results):
     for name, _, _, _ in stress.FIGURES:
         combined[name] = max(edge[name] for edge in edges)
     for edge in EDGES:
-        for name in (f"code_{edge}", f"vtune_{edge}", f"fout_{edge}_ghz"):
+        for name in (f"code_{edge}", f"vtune_{edge}", f"fout_{edge}_ghz", f"runs_{edge}"):
             combined[name] = results[edge][name]
     return combined
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cli
+from . import cli, ngspice
 from .waveform import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -86,8 +86,7 @@ def run(command, folder, name):
     if result.returncode != 0:
         raise MeasureError(f"'{command}' failed, see {log}")
     text = log.read_text()
-    # ngspice exits 0 after a failed analysis in a control section
-    if re.search(r"^Error|simulation\(s\) aborted", text, re.MULTILINE):
+    if ngspice.FAILED.search(text):
         raise MeasureError(f"'{command}' reports an error, see {log}")
     return text
 
@@ -142,8 +141,7 @@ def band(path):
 
 
 def bands(folder, card):
-    (folder / "sweep.sp").write_text(sweep_deck(card, model_name(card)))
-    run("ngspice -b sweep.sp", folder, "sweep")
+    ngspice.run(folder, "sweep", sweep_deck(card, model_name(card)))
     return {code: band(folder / f"band_{code}.txt") for code in CODES}
 
 
@@ -350,12 +348,9 @@ def logic_bench(folder, card):
         if max(case.targets) >= 1 << width:
             raise MeasureError(f"{case.name}: a target of {max(case.targets)} does not fit {width} bits")
 
-    (folder / "logic.sp").write_text(cosim_deck(card, model_name(card), steps, stop, width))
     run(f"iverilog -g2012 -o logic.vvp {WRAPPER} {RTL}", folder, "logic_build")
-    run("ngspice -b logic.sp", folder, "logic")
+    ngspice.run(folder, "logic", cosim_deck(card, model_name(card), steps, stop, width), records=["logic.vcd"])
     vcd = folder / "logic.vcd"
-    if not vcd.exists():
-        raise MeasureError(f"ngspice wrote no record, see {folder / 'logic.log'}")
     results = judge(read_vcd(vcd.read_text()), found, table, window)
 
     lines = [f"band {code}: {low:.4f} to {high:.4f} GHz, {mid:.4f} GHz at {VTUNE_MID} V "

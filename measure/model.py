@@ -1,11 +1,11 @@
 import os
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import cli
+from . import cli, ngspice
 from .lo_search import harness
 from .signal import envelope, envelope_mean, frequency
 from .waveform import MeasureError, clip, mean, read_table, read_wrdata
@@ -14,23 +14,29 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "resco_model.osdi"
 
 # POINTS
-# Codes 1, 2 and 4 show each bank bit alone against code 0. The compared codes and vtune
-# values are never fitted: every compared vtune lies halfway between two fitted ones.
-FIT_CODES = (0, 1, 2, 4)
-FIT_VTUNE = (0.2, 0.55, 0.9, 1.25, 1.6)
-COMPARE_CODES = (3, 6)
-COMPARE_VTUNE = (0.375, 0.725, 1.075, 1.425)
+# Each run holds one vtune, starts from an operating point on its first code and then only turns
+# bank bits on. Once the quiet timer has opened, a vtune step moves the varactors' bias copy,
+# which takes microseconds to return, and a cell turned off while the circuit runs keeps its
+# drain and source near vlo for tens of microseconds, because the PMOS of its bias inverter
+# passes only nanoamperes. Code 0 is fitted at every fitted vtune, and codes 1, 2 and 4 show each
+# bank bit alone. No compared point is fitted: each compared vtune lies halfway between two
+# fitted ones, and codes 3 and 6 are compared only.
+FIT_RUNS = ((0.2, (0, 4)), (0.55, (0, 1)), (0.9, (0, 2)), (1.25, (0,)), (1.6, (0, 4)))
+COMPARE_RUNS = ((0.375, (2, 6)), (1.075, (1, 3)))
 CODES = range(8)
 SWEEP = (0.2, 1.6, 0.025)  # compiled model's band set; holds every compared vtune
 
 # RUNS
-# One run a code: enable, a first settling period, then a vtune staircase. The varactor gates
-# sit on 4 kohm against 8.6 pF, so a vtune step leaves a 35 ns tail that the settle time covers.
+# The first code ends 200 ns after enable and each later one 130 ns after its step, with the
+# frequency taken over the last 40 ns. The amplitude loop's slow tail after a step still pulls
+# the frequency by about 100 ppm at 100 ns.
 ENABLE = 10e-9
-FIRST = 110e-9
-STEP = 70e-9
-SETTLE = 40e-9
-FINAL = 50e-9  # settled envelope and gate bias, the end of each run
+FIRST = 200e-9
+STEP = 130e-9
+WINDOW = 40e-9
+STARTUP = 110e-9  # the envelope fit's start-up period ends here
+RUNS_AT_ONCE = 2  # the runs are independent, so two go side by side, one ngspice thread each
+FINAL = 50e-9  # settled envelope and gate bias, the end of the first code
 
 # DESIGN VALUES
 # Taken from the circuit, not fitted: the tank inductor, the coupling caps, the varactor at the
@@ -176,11 +182,11 @@ def growth(times, peaks, level, enable=ENABLE):
     return {"tau_grow": 1 / slope, "start_delay": max((start - offset) / slope - enable, 0.1e-9)}
 
 
-def fit_envelope(time, cored, vgb, enable=ENABLE, first=FIRST):
+def fit_envelope(time, cored, vgb, enable=ENABLE, first=STARTUP):
     """Envelope and gate-bias parameters from one wake-up.
 
     The amplitude loop is still pulling the envelope and gate bias in at the end of the first
-    period, so their final values are taken from the end of the run.
+    period, so their final values are taken from the end of the record.
     """
     end = time[-1]
     peak_times, peaks = envelope(*clip(time, cored, enable, end), "cored after enable")
@@ -228,39 +234,44 @@ def fit_envelope(time, cored, vgb, enable=ENABLE, first=FIRST):
 
 # DECKS
 
-def vtune_pwl(values):
-    # vtune steps take 1 ns through the pin's 1 kohm
-    points = [f"0 {values[0]:.4f}"]
-    for k, volts in enumerate(values[1:]):
-        time = FIRST + k * STEP
-        points.append(f"{time:.4e} {values[k]:.4f} {time + 1e-9:.4e} {volts:.4f}")
+def code_ends(count):
+    return [ENABLE + FIRST + k * STEP for k in range(count)]
+
+
+def code_pwl(codes, bit):
+    # code steps take 1 ns through the pins' 1 kohm
+    levels = ["0", "{vdd}"]
+    level = (codes[0] >> bit) & 1
+    points = [f"0 {levels[level]}"]
+    for time, code in zip(code_ends(len(codes)), codes[1:]):
+        new = (code >> bit) & 1
+        if new != level:
+            points.append(f"{time:.4e} {levels[level]} {time + 1e-9:.4e} {levels[new]}")
+            level = new
     return " ".join(points)
 
 
-def stop_time(values):
-    return FIRST + (len(values) - 1) * STEP
-
-
-def windows(values):
-    return [(FIRST + k * STEP - (STEP - SETTLE), FIRST + k * STEP) for k in range(len(values))]
-
-
-def transistor_deck(code, values, record):
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    return f"""model bench, code {code}
+def transistor_deck(vtune, codes, record):
+    for before, after in zip(codes[:-1], codes[1:]):
+        if after & before != before or after == before:
+            raise MeasureError(f"a run cannot step from code {before} to {after}, it may only turn bits on")
+    stop = code_ends(len(codes))[-1]
+    bits = "\n".join(f"vb{bit} b{bit}l 0 pwl({code_pwl(codes, bit)})" for bit in range(3))
+    return f"""model bench, vtune {vtune} V, codes {' '.join(map(str, codes))}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 {harness()}
-.param band0_set={bits[0]} band1_set={bits[1]} band2_set={bits[2]}
+.param band0_set=0 band1_set=0 band2_set=0
 ven enp 0 pwl(0 0 {ENABLE - 0.1e-9:.4e} 0 {ENABLE + 0.1e-9:.4e} {{vdd}})
-vtn vtp 0 pwl({vtune_pwl(values)})
+vtn vtp 0 {vtune:.4f}
 vrf vrp 0 0.9
+{bits}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(xdut.ta) v(xdut.tb) v(xdut.vgb)
-tran 5p {stop_time(values) + 1e-9:.4e} 0 5p
+tran 5p {stop:.4e} 0 {ngspice.MAX_STEP:.4e}
 let cored = v(xdut.ta) - v(xdut.tb)
 let vgb = v(xdut.vgb)
 wrdata {record} cored vgb
@@ -283,24 +294,20 @@ def model_deck(card, name, vdd):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def run_ngspice(folder, name, text):
-    path = Path(folder)
-    (path / f"{name}.sp").write_text(text)
-    with open(path / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=path, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice failed in run {name}, see {path / (name + '.log')}")
-
-
-def transistors(folder, code, values):
-    record = Path(folder) / f"code{code}.txt"
-    run_ngspice(folder, f"code{code}", transistor_deck(code, values, record))
-    if not record.exists():
-        raise MeasureError(f"run code{code} wrote no record")
-    data = read_wrdata(record, ("cored", "vgb"))
-    measured = [3 * frequency(*clip(data["time"], data["cored"], start, stop), f"cored at vtune {volts}")
-                for (start, stop), volts in zip(windows(values), values)]
-    return data, measured
+def transistors(folder, name, vtune, codes):
+    """One run: its record, the output frequency at the end of each code, and the largest move
+    between the halves of one of those windows, relative."""
+    record = f"{name}.txt"
+    ngspice.run(folder, name, transistor_deck(vtune, codes, record), records=[record])
+    data = read_wrdata(Path(folder) / record, ("cored", "vgb"))
+    time, measured, moved = data["time"], [], 0.0
+    for end, code in zip(code_ends(len(codes)), codes):
+        span = f"cored of code {code} in {name}"
+        measured.append(3 * frequency(*clip(time, data["cored"], end - WINDOW, end), span))
+        first = frequency(*clip(time, data["cored"], end - WINDOW, end - WINDOW / 2), span)
+        second = frequency(*clip(time, data["cored"], end - WINDOW / 2, end), span)
+        moved = max(moved, abs(second / first - 1))
+    return data, measured, moved
 
 
 def read_sweep(path):
@@ -341,16 +348,23 @@ def bench(folder, corner, vdd):
     if not OSDI.exists():
         raise MeasureError(f"{OSDI} is missing, run make model")
 
-    fitted, compared, wakes = {}, {}, []
-    for code in FIT_CODES + COMPARE_CODES:
-        values = FIT_VTUNE if code in FIT_CODES else COMPARE_VTUNE
-        data, measured = transistors(folder, code, values)
-        (fitted if code in FIT_CODES else compared)[code] = measured
-        if code in FIT_CODES:
-            wakes.append(fit_envelope(data["time"], data["cored"], data["vgb"]))
+    runs = [(f"fit{n}", volts, codes) for n, (volts, codes) in enumerate(FIT_RUNS)]
+    runs += [(f"compare{n}", volts, codes) for n, (volts, codes) in enumerate(COMPARE_RUNS)]
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        records = list(pool.map(lambda run: transistors(folder, *run), runs))
 
-    points = [(code, volts, f) for code in FIT_CODES for volts, f in zip(FIT_VTUNE, fitted[code])]
-    tuning, fit_pct = fit_tuning(*zip(*points))
+    fitted, compared, wakes = [], [], []
+    for (name, volts, codes), (data, measured, _) in zip(runs, records):
+        points = [(code, volts, f) for code, f in zip(codes, measured)]
+        if name.startswith("fit"):
+            fitted += points
+            first = data["time"] <= code_ends(1)[0]
+            wakes.append(fit_envelope(data["time"][first], data["cored"][first], data["vgb"][first]))
+        else:
+            compared += points
+    moves = [moved for _, _, moved in records]
+
+    tuning, fit_pct = fit_tuning(*zip(*fitted))
     wake = {key: float(np.mean([figures[key] for figures in wakes])) for key in wakes[0]}
     parameters = {**{key: DESIGN[key] for key in ("l_tank", "c_couple", "var_mid")}, **tuning,
                   **{key: DESIGN[key] for key in ("env_kick", "handover")}, **wake}
@@ -358,19 +372,20 @@ def bench(folder, corner, vdd):
     name = f"resco_{corner}"
     path = Path(folder) / f"{name}.model"
     path.write_text(card(name, parameters, corner))
-    run_ngspice(folder, "model_sweep", model_deck(path, name, vdd))
+    ngspice.run(folder, "model_sweep", model_deck(path, name, vdd))
     sweeps = model_sweeps(folder)
 
-    model = [f for code in COMPARE_CODES for f in at_points(sweeps, code, COMPARE_VTUNE)]
-    measured = [f for code in COMPARE_CODES for f in compared[code]]
-    model_fitted = [f for code in FIT_CODES for f in at_points(sweeps, code, FIT_VTUNE)]
+    def model_at(points):
+        return [at_points(sweeps, code, [volts])[0] for code, volts, _ in points]
+
     low, high, overlap = band_set([(np.min(sweeps[code][1]), np.max(sweeps[code][1])) for code in CODES])
     return {
-        "freq_error_pct": worst_error_pct(model, measured),
-        "fit_error_pct": worst_error_pct(model_fitted, [f for code in FIT_CODES for f in fitted[code]]),
+        "freq_error_pct": worst_error_pct(model_at(compared), [f for _, _, f in compared]),
+        "fit_error_pct": worst_error_pct(model_at(fitted), [f for _, _, f in fitted]),
         "low_ghz": low / 1e9,
         "high_ghz": high / 1e9,
         "overlap_mhz": overlap / 1e6,
+        "settle_ppm": max(moves) * 1e6,
         "env_final_v": wake["env_final"],
         "tau_grow_ns": wake["tau_grow"] * 1e9,
         "start_delay_ns": wake["start_delay"] * 1e9,

@@ -5,7 +5,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from . import cli, model
+from . import cli, model, ngspice
 
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 EDGES = (2.4, 2.4835)
@@ -15,7 +15,7 @@ def sweep(card, corner, vdd, folder):
     # the compiled model over vtune at every code, from the committed card of the corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    model.run_ngspice(folder, "model_sweep", model.model_deck(card.resolve(), f"resco_{corner}", vdd))
+    ngspice.run(folder, "model_sweep", model.model_deck(card.resolve(), f"resco_{corner}", vdd))
     return model.model_sweeps(folder)
 
 

@@ -6,7 +6,7 @@ from measure.waveform import MeasureError
 from synthetic import FO, TWO_PI, parse_figures, run_cli, time_grid, write_wrdata
 
 STOP = 300e-9
-START = STOP - 200e-9
+START = STOP - lo.WINDOW
 
 
 def lo_data(fo_db=-40, f2o_db=-50, seed=1):
@@ -18,10 +18,11 @@ def lo_data(fo_db=-40, f2o_db=-50, seed=1):
     outd = 0.3 * (tripled + 10 ** (fo_db / 20) * np.sin(TWO_PI * FO * time + 1.1)
                   + 10 ** (f2o_db / 20) * np.cos(TWO_PI * 2 * FO * time + 0.3))
     cored = 1.0 * np.sin(TWO_PI * FO * time + 0.2)
-    idd = np.where(late, 4e-3 + 2e-3 * (time - START) / 200e-9, 20e-3)
+    idd = np.where(late, 4e-3 + 2e-3 * (time - START) / lo.WINDOW, 20e-3)
 
+    # the peaks before the window must not count
     profile = [0, 3.0, 0, 1.9, -1.2, 0]
-    times = [0, 50e-9, 110e-9, 150e-9, 200e-9, STOP]
+    times = [0, START - 150e-9, START - 90e-9, START + 0.25 * lo.WINDOW, START + 0.5 * lo.WINDOW, STOP]
     return {"time": time, "outd": outd, "cored": cored, "idd": idd,
             "stress_vgd": np.interp(time, times, profile),
             "stress_var": np.interp(time, times, [0, -3.0, 0, 1.5, -2.1, 0])}

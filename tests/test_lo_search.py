@@ -12,9 +12,10 @@ PER_CODE = 0.033 * X0
 PARABOLA = np.array([0.004, -0.036, 0.0]) * X0  # q(v) - q(0.9), added to X0 below
 
 
-def tank(code, vtune):
+def tank(code, vtune, bump=0.0):
+    """bump adds to 1/f^2 away from the survey codes, as a bank that is not exactly additive."""
     q = np.polyval(PARABOLA, vtune) - np.polyval(PARABOLA, 0.9)
-    return 1 / np.sqrt(X0 + PER_CODE * (code - 5) + q)
+    return 1 / np.sqrt(X0 + PER_CODE * (code - 5) + q + bump * X0 * (code not in lo_search.SURVEY_CODES))
 
 
 def survey():
@@ -35,6 +36,18 @@ def test_setting_lands_on_the_target(target):
     code, vtune = lo_search.setting(target, *survey())
     assert lo_search.VTUNE[0] <= vtune <= lo_search.VTUNE[1]
     assert tank(code, vtune) == pytest.approx(target, abs=0.2e6)
+
+
+@pytest.mark.parametrize("target", [2.400e9, 2.4835e9])
+def test_surveyed_code_takes_its_own_offset(target):
+    # 0.5% more 1/f^2 off the survey codes, which the line through them cannot see
+    bump = 0.005
+    code, vtune = lo_search.setting(target, *survey())
+    assert code not in lo_search.SURVEY_CODES
+    assert abs(tank(code, vtune, bump) - target) > 5e6
+    surveyed = {code: tank(code, 0.9, bump) for code in lo_search.CODES}
+    code, vtune = lo_search.setting(target, *survey(), surveyed)
+    assert tank(code, vtune, bump) == pytest.approx(target, abs=0.2e6)
 
 
 def test_higher_target_takes_a_lower_code():
@@ -62,7 +75,7 @@ def test_worst_edge_in_both_orders(order):
     bad, good = order
     results = {bad: edge_figures(300, -35, -50, 6.0, 3.002, 1.9), good: edge_figures(420, -45, -60, 5.5, 2.9995, 1.7)}
     for edge in lo_search.EDGES:
-        results[edge].update({f"code_{edge}": 3, f"vtune_{edge}": 0.9, f"fout_{edge}_ghz": 2.44})
+        results[edge].update({f"code_{edge}": 3, f"vtune_{edge}": 0.9, f"fout_{edge}_ghz": 2.44, f"runs_{edge}": 1})
     combined = lo_search.worst(results)
     assert combined["swing_mv"] == 300
     assert combined["fo_dbc"] == -35

@@ -14,7 +14,7 @@ WAKE = {"env_final": 1.1, "tau_grow": 1.5e-9, "start_delay": 4e-9, "env_ab": 2.2
 
 
 def fit_points():
-    code, vtune = map(np.array, zip(*[(c, v) for c in model.FIT_CODES for v in model.FIT_VTUNE]))
+    code, vtune = map(np.array, zip(*[(c, v) for v, codes in model.FIT_RUNS for c in codes]))
     return code, vtune, model.tuned_frequency(TANK, code, vtune)
 
 
@@ -66,6 +66,45 @@ def test_fit_refuses_a_garbled_frequency(bad):
     measured[3] = bad
     with pytest.raises(MeasureError, match="not a positive number"):
         model.fit_tuning(code, vtune, measured)
+
+
+# POINTS AND RUNS
+
+def test_compared_points_are_never_fitted():
+    fitted_codes = {code for _, codes in model.FIT_RUNS for code in codes}
+    fitted_vtune = sorted(volts for volts, _ in model.FIT_RUNS)
+    compared_codes = {code for _, codes in model.COMPARE_RUNS for code in codes}
+    assert compared_codes - fitted_codes == {3, 6}
+    assert {1, 2, 4} <= fitted_codes
+    for volts, codes in model.COMPARE_RUNS:
+        assert volts not in fitted_vtune
+        below = max(v for v in fitted_vtune if v < volts)
+        above = min(v for v in fitted_vtune if v > volts)
+        assert volts == pytest.approx((below + above) / 2)
+
+
+def pwl_level(text, time, vdd=1.8):
+    values = [float(value.replace("{vdd}", str(vdd))) for value in text.split()]
+    return np.interp(time, values[0::2], values[1::2])
+
+
+@pytest.mark.parametrize("codes", [(0, 1, 3, 7), (2, 6), (4, 5), (6,)])
+def test_code_staircase_holds_each_code_over_its_window(codes):
+    ends = model.code_ends(len(codes))
+    assert ends[0] == pytest.approx(model.ENABLE + model.FIRST)
+    assert np.diff(ends) == pytest.approx(model.STEP)
+    for end, code in zip(ends, codes):
+        for time in (end - model.WINDOW, end):
+            found = sum(round(pwl_level(model.code_pwl(codes, bit), time) / 1.8) << bit for bit in range(3))
+            assert found == code
+
+
+@pytest.mark.parametrize("codes", [(1, 2), (3, 1), (4, 4)])
+def test_run_that_turns_a_bit_off_is_refused(codes, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    with pytest.raises(MeasureError, match="only turn bits on"):
+        model.transistor_deck(0.9, codes, "record.txt")
 
 
 # COMPARISON

@@ -130,7 +130,8 @@ def survey_point(folder, name, code, vtune):
 
 def search(folder):
     low_code = survey_point(folder, "survey_low", SURVEY_CODES[0], SURVEY_VTUNE[0])
-    high_code = [survey_point(folder, f"survey_high{n}", SURVEY_CODES[1], volts) for n, volts in enumerate(SURVEY_VTUNE)]
+    high_code = [survey_point(folder, f"survey_high{n}", SURVEY_CODES[1], volts)
+                 for n, volts in enumerate(SURVEY_VTUNE)]
     per_code, parabola = tuning_model(low_code, high_code)
     surveyed = {SURVEY_CODES[0]: low_code, SURVEY_CODES[1]: high_code[0]}
 

@@ -255,7 +255,7 @@ def transistor_deck(vtune, codes, record):
     for before, after in zip(codes[:-1], codes[1:]):
         if after & before != before or after == before:
             raise MeasureError(f"a run cannot step from code {before} to {after}, it may only turn bits on")
-    stop = code_ends(len(codes))[-1]
+    stop = code_ends(len(codes))[-1] + 1e-9  # past the last window, which float rounding could clip
     bits = "\n".join(f"vb{bit} b{bit}l 0 pwl({code_pwl(codes, bit)})" for bit in range(3))
     return f"""model bench, vtune {vtune} V, codes {' '.join(map(str, codes))}
 .include {os.environ['SIGNOFF_HEADER']}

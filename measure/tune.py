@@ -55,7 +55,8 @@ def check_runs(windows):
         codes = windows["code"][rows].astype(int)
         for before, after in zip(codes[:-1], codes[1:]):
             if after & before != before or after == before:
-                raise MeasureError(f"run {run:g} steps from code {before} to {after}, which turns a bit off or none on")
+                raise MeasureError(f"run {run:g} steps from code {before} to {after}, "
+                                   f"which turns a bit off or none on")
 
 
 def copy_distance(data, windows, output):

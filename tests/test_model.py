@@ -99,6 +99,15 @@ def test_code_staircase_holds_each_code_over_its_window(codes):
             assert found == code
 
 
+@pytest.mark.parametrize("codes", [(0,), (0, 4), (2, 6, 7)])
+def test_run_outlasts_its_last_window(codes, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    deck = model.transistor_deck(0.9, codes, "record.txt")
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+    assert stop > model.code_ends(len(codes))[-1]
+
+
 @pytest.mark.parametrize("codes", [(1, 2), (3, 1), (4, 4)])
 def test_run_that_turns_a_bit_off_is_refused(codes, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")

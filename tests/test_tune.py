@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from measure import tune
-from measure.waveform import MeasureError
-from synthetic import TWO_PI, parse_figures, run_cli, time_grid, write_wrdata
+from measure.waveform import MeasureError, read_table
+from synthetic import ROOT, TWO_PI, parse_figures, run_cli, time_grid, write_wrdata
 
 SLOT = 10e-9  # each setting holds this long, measured over its middle 8 ns
 LOWEST = [2474, 2460, 2447, 2433, 2420, 2408, 2395, 2380]  # MHz, codes 0 to 7
@@ -171,3 +171,12 @@ def test_command_line(tmp_path):
     result = run_cli("tune", folder=tmp_path)
     assert (result.returncode, result.stdout) == (1, "")
     assert "missing column copy" in result.stderr
+
+
+def test_committed_window_table():
+    windows = read_table(ROOT / "benches" / "tune_windows.txt", tune.WINDOW_COLUMNS + (tune.RUN,))
+    tune.check_windows(windows)
+    tune.check_runs(windows)
+    assert np.all(np.diff(windows["start"]) > 0)
+    for code in tune.CODES:
+        assert set(windows["vtune"][windows["code"] == code]) == {0.2, 1.6}

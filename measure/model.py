@@ -29,10 +29,12 @@ SWEEP = (0.2, 1.6, 0.025)  # compiled model's band set; holds every compared vtu
 # RUNS
 # The first code ends 200 ns after enable and each later one 130 ns after its step, with the
 # frequency taken over the last 40 ns. The amplitude loop's slow tail after a step still pulls
-# the frequency by about 100 ppm at 100 ns.
+# the frequency by about 100 ppm at 100 ns. The 4x cell's switch turns on slowly at ss_cold,
+# where the frequency lands some 60 ns after the step, so its step holds 200 ns.
 ENABLE = 10e-9
 FIRST = 200e-9
 STEP = 130e-9
+STEP_BIT2 = 200e-9
 WINDOW = 40e-9
 STARTUP = 110e-9  # the envelope fit's start-up period ends here
 RUNS_AT_ONCE = 2  # the runs are independent, so two go side by side, one ngspice thread each
@@ -234,8 +236,11 @@ def fit_envelope(time, cored, vgb, enable=ENABLE, first=STARTUP):
 
 # DECKS
 
-def code_ends(count):
-    return [ENABLE + FIRST + k * STEP for k in range(count)]
+def code_ends(codes):
+    ends = [ENABLE + FIRST]
+    for before, after in zip(codes[:-1], codes[1:]):
+        ends.append(ends[-1] + (STEP_BIT2 if (after ^ before) & 4 else STEP))
+    return ends
 
 
 def code_pwl(codes, bit):
@@ -243,7 +248,7 @@ def code_pwl(codes, bit):
     levels = ["0", "{vdd}"]
     level = (codes[0] >> bit) & 1
     points = [f"0 {levels[level]}"]
-    for time, code in zip(code_ends(len(codes)), codes[1:]):
+    for time, code in zip(code_ends(codes), codes[1:]):
         new = (code >> bit) & 1
         if new != level:
             points.append(f"{time:.4e} {levels[level]} {time + 1e-9:.4e} {levels[new]}")
@@ -255,7 +260,7 @@ def transistor_deck(vtune, codes, record):
     for before, after in zip(codes[:-1], codes[1:]):
         if after & before != before or after == before:
             raise MeasureError(f"a run cannot step from code {before} to {after}, it may only turn bits on")
-    stop = code_ends(len(codes))[-1] + 1e-9  # past the last window, which float rounding could clip
+    stop = code_ends(codes)[-1] + 1e-9  # past the last window, which float rounding could clip
     bits = "\n".join(f"vb{bit} b{bit}l 0 pwl({code_pwl(codes, bit)})" for bit in range(3))
     return f"""model bench, vtune {vtune} V, codes {' '.join(map(str, codes))}
 .include {os.environ['SIGNOFF_HEADER']}
@@ -301,7 +306,7 @@ def transistors(folder, name, vtune, codes):
     ngspice.run(folder, name, transistor_deck(vtune, codes, record), records=[record])
     data = read_wrdata(Path(folder) / record, ("cored", "vgb"))
     time, measured, moved = data["time"], [], 0.0
-    for end, code in zip(code_ends(len(codes)), codes):
+    for end, code in zip(code_ends(codes), codes):
         span = f"cored of code {code} in {name}"
         measured.append(3 * frequency(*clip(time, data["cored"], end - WINDOW, end), span))
         first = frequency(*clip(time, data["cored"], end - WINDOW, end - WINDOW / 2), span)
@@ -358,7 +363,7 @@ def bench(folder, corner, vdd):
         points = [(code, volts, f) for code, f in zip(codes, measured)]
         if name.startswith("fit"):
             fitted += points
-            first = data["time"] <= code_ends(1)[0]
+            first = data["time"] <= code_ends(codes)[0]
             wakes.append(fit_envelope(data["time"][first], data["cored"][first], data["vgb"][first]))
         else:
             compared += points

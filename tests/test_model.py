@@ -88,15 +88,21 @@ def pwl_level(text, time, vdd=1.8):
     return np.interp(time, values[0::2], values[1::2])
 
 
-@pytest.mark.parametrize("codes", [(0, 1, 3, 7), (2, 6), (4, 5), (6,)])
+@pytest.mark.parametrize("codes", [(0, 1, 3, 7), (2, 6), (4, 5), (6,), (0, 4)])
 def test_code_staircase_holds_each_code_over_its_window(codes):
-    ends = model.code_ends(len(codes))
+    ends = model.code_ends(codes)
     assert ends[0] == pytest.approx(model.ENABLE + model.FIRST)
-    assert np.diff(ends) == pytest.approx(model.STEP)
+    dwell = [model.STEP_BIT2 if (after ^ before) & 4 else model.STEP for before, after in zip(codes, codes[1:])]
+    assert np.diff(ends) == pytest.approx(dwell)
     for end, code in zip(ends, codes):
         for time in (end - model.WINDOW, end):
             found = sum(round(pwl_level(model.code_pwl(codes, bit), time) / 1.8) << bit for bit in range(3))
             assert found == code
+
+
+def test_code_ends_of_known_runs():
+    assert model.code_ends((0, 1, 3)) == pytest.approx([210e-9, 340e-9, 470e-9])
+    assert model.code_ends((2, 6, 7)) == pytest.approx([210e-9, 410e-9, 540e-9])
 
 
 @pytest.mark.parametrize("codes", [(0,), (0, 4), (2, 6, 7)])
@@ -105,7 +111,7 @@ def test_run_outlasts_its_last_window(codes, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
     deck = model.transistor_deck(0.9, codes, "record.txt")
     stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
-    assert stop > model.code_ends(len(codes))[-1]
+    assert stop > model.code_ends(codes)[-1]
 
 
 @pytest.mark.parametrize("codes", [(1, 2), (3, 1), (4, 4)])

@@ -198,3 +198,114 @@ answered below.
    the bench's reference stays connected through sleep and its pin current counts in
    idd_na. A planted fault, the switch's PMOS on the wrong enable phase, fails the sleep
    row in CI.
+
+Third review
+------------
+
+The third review ran the landed circuit with one change at a time (tones on its pins and on
+the OTA's reference input, other corners and band codes) and read its wake records against
+time. R27 to R31 came from one reviewer's reading of the revised plan. The results below
+are from the CI run of the present circuit (`signoff run signoff/resco.toml` in `.ci/run`,
+every transistor cell of the core and its loop drawn and extracted, the mixer, buffer,
+bias, divider and inductors on their schematics) and from `make crossings` and `make tone`
+where a row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 10 33 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and its result
+   * - R20
+     - The amplitude loop moves fo by 11.6 MHz/V referred to the OTA input, and its own
+       noise at 1 MHz (43 nV/rtHz from the OTA, up to 93 from the detector) lands at -112 to
+       -120 dBc/Hz, which the Leeson-only estimate left out.
+     - blocks phase_noise
+     - The pn bench adds one modulation term per low-frequency source, each with its
+       sensitivity from a step in its own run and its density from .noise. The OTA runs at
+       2.5 times its former gm. The detector's bias carries flicker from the nbias mirror;
+       three attempts to filter or replace that bias broke the loop or the start
+       (failures.md), so the detector's term still dominates.
+     - pn bench: PN_RESULT
+   * - R21
+     - vref reached the varactor gates and band switches through an 80 MHz filter (33 MHz/V
+       at fo), and vdd pushes fo.
+     - fails phase_noise with a real reference
+     - The varactor gates take vrefq, a copy of vref through 133 kohm into 40 pF (about
+       30 kHz), bypassed to vref in sleep and through the start; the bank keeps its 80 MHz
+       copy on a node of its own, vrefb. The datasheet gives Kvco, pushing, the vref transfer
+       and the reference and supply noise that add 1 dB.
+     - pn bench and `make tone`: TONE_RESULT
+   * - R22
+     - The preset left vgb 120 mV (tt) and 190 mV (ff_hot) above its class-C value, and the
+       loop walked it down with a 65 ns time constant.
+     - misses wake_up_stretch
+     - A class-C replica of one pair finger over 4.5 kohm at 60 uA, within 15 mV of the
+       class-C level at tt, ss_cold and ff_hot; the preset holds vgb there for about 25 ns
+       after the handover; the OTA's faster loop finishes the rest. The wake bench prints
+       the distance 20 ns after the handover (preset_mv).
+     - wake bench: WAKE_RESULT
+   * - R23
+     - Start current below twice class C on the slow process at 1.62 V.
+     - blocks start_current
+     - The cause was pb, whose 20 uA master took some 8 ns to settle, so every PMOS source
+       ran short through the start; pb's master runs at 100 uA. The start tail is cut to a
+       quarter at the firing threshold, which keeps the ff_hot start peak under 2.3 V.
+     - wake bench: START_RESULT
+   * - R24
+     - Conduction above 180 degrees at ff, 1.62 V, 85 C and with the passives high.
+     - a project row fails outside CI
+     - Not fixed: the gate share that narrows the pulse raises the start peak at ff_hot,
+       and the present start leaves no room for it (crossings.md, failures.md).
+     - `make crossings`: CLASSC_RESULT
+   * - R25
+     - The handover comparator tripped 42 to 134 mV before vdet reached vref, and one cell
+       held six functions.
+     - trip point moved with process
+     - resco_handover, drawn, holds the start controller; a PMOS against a mirror sink
+       squares the comparator's output at its balance point. resco_ota keeps the amplifier,
+       its compensation and its sleep hold, drawn with an ABBA input pair.
+     - handover bench on the extracted cell, handover_trip: TRIP_RESULT
+   * - R26
+     - CI took 50 minutes on 8 cores and 270 CPU minutes.
+     - past the 30 minute aim
+     - Tuning, model and lo points from settled states in short runs, a 10 ps maximum step
+       in the frequency benches, a shorter wake and step, the cells' configurations side by
+       side, one function that starts ngspice.
+     - `.ci/run` on a clean clone: CI_RESULT
+   * - R27
+     - vref's own noise reaches the loop at the OTA's reference input.
+     - a reference tolerance
+     - A term of its own (the bench's 1 kohm source) and the tolerance in the datasheet.
+     - pn bench: REF_RESULT
+   * - R28
+     - The filtered copy of vref is not stiff against a vtune step, a band cell switching or
+       the start's pumping.
+     - frequency error after a wake
+     - The start pumps about 0.25 pC into the varactor gates, which no capacitor here
+       could absorb within 20 ppm, so a bypass holds the copy on vref through the start and
+       the quiet timer opens it about 250 ns after the handover. The bank's off bias is on
+       vrefb, so a band cell switching never touches vrefq. A vtune step moves vrefq by about
+       5% of the step. The wake and tune benches print the copy's distance from vref.
+     - wake and tune benches: COPY_RESULT
+   * - R29
+     - A faster loop cannot replace a preset that lands, and a narrowing loop is a mode change.
+     - wake_up_stretch
+     - The preset lands (R22); the loop is not narrowed. The only mode change in use is
+       the quiet timer opening the copy's bypass, which the wake run covers.
+     - wake bench, as R22 and R28.
+   * - R30
+     - The varactor-bias budget could not close, and a vref tone returns the loop's K.
+     - estimate error
+     - The gate resistors are a term of their own at Kvco/2 a side; Kvco comes from a vtune
+       step over the varactor's own bias.
+     - pn bench: VAR_RESULT
+   * - R31
+     - CI could not reach 30 minutes as planned, and tone fits would add about 170 CPU
+       minutes.
+     - past the aim
+     - The tone bench is a make target whose record checks the step-derived sensitivities.
+     - `make tone`, doc/tone.md: agreement within 0.4 dB at every corner.

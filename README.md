@@ -10,18 +10,20 @@ A band-select search picks one of eight bands. A transistor-level divider gives 
 
 ## Operation
 
-In sleep, en is low. The iref switch in resco_bias is open, every mirror gate is grounded, the OTA holds vgb at vref, and the band switches sit at their static levels, so only leakage flows. The bench's reference stays connected through sleep.
+In sleep, en is low. The iref switch in resco_bias is open, every mirror gate is grounded, the OTA holds vgb at vref, and the band switches sit at their static levels, so only leakage flows. The bench's reference stays connected through sleep, and so do the two copies of vref that bias the varactor and the band bank.
 
-When en rises, a 75 fF kick puts about 20 mV across the tank and the core starts in class AB:
+When en rises, a 75 fF kick puts about 20 mV across the tank and the core starts in class AB. resco_handover runs the start:
 
-- A start tail of 66 mirror units, fed from iref, carries 2.5 times the class-C current at tt while the resistive class-C tail is switched off.
-- A comparator against a diode-connected replica of one pair finger presets vgb to the class-C level and holds it there while the swing builds.
-- A fire pair lowers the replica's reference current when vdet passes about two thirds of its rise, so vgb starts down before the envelope arrives.
-- A handover comparator trips when vdet first reaches vref. Its latch cuts the start tail at its gate, joins the 200 ohm class-C tail and disarms the preset, so from then on only the five-transistor OTA and a floor pull-up act on vgb.
+- A start tail of 66 mirror units carries about 2.5 times the class-C current while the resistive class-C tail is switched off. Its diode and every other PMOS source hang on pb, whose master runs at 100 uA so that they are at their currents within a few ns of enable at every corner.
+- A comparator against a diode-connected replica of one pair finger presets vgb. The replica carries 90 uA through the start (a start level above class C), 60 uA once vdet has made about two thirds of its rise (the class-C level), and 25 uA after the preset (the floor). At 60 uA it lies within about 15 mV of the class-C gate bias at tt, ss_cold and ff_hot. The comparator's pull-down waits until the replica has come up.
+- At the same threshold a second pair takes three quarters of the start diode's current, so the last part of the rise is slower and the envelope overshoots less.
+- A handover comparator trips when vdet first reaches vref. A PMOS against a mirror sink squares its output, so the latch trips at the comparator's balance point. The latch cuts the start tail at its gate and joins the 200 ohm class-C tail.
+- The preset holds vgb on the class-C level for about 25 ns after the handover, then only the five-transistor OTA and a floor pull-up act on vgb.
+- About 250 ns after the handover a quiet timer opens the bypasses of the varactor's bias copy (below). en falling clears it, so every wake starts with the bypasses closed.
 
 No timer decides the handover, and it happens once per wake. The floor sits between the sustain level and the class-C level at every corner and is not reached in normal operation. The amplitude loop then holds the swing where vdet equals vref, with vgb below the pair's effective threshold, so each device conducts for about 170 degrees of the cycle.
 
-The detector's PMOS gates are AC-coupled and biased from a replica at the same current density, so vdet rises from zero swing and vref sets the swing. The varactor gates and the off band switches take their bias from vrefv, a filtered copy of vref that stays up through sleep, through 4 kohm and 36 kohm, so their nodes settle in 40 ns or less. An on band switch has its drain and source on vlo, a rail at 8% of vdd, so that its gate stays under 1.95 V at the top of the supply range.
+The detector's PMOS gates are AC-coupled and biased from a replica at the same current density, so vdet rises from zero swing and vref sets the swing. The varactor gates take their bias through 4 kohm from vrefq, a copy of vref through 133 kohm into 40 pF, so that vref's noise reaches them filtered near 30 kHz. The start pumps about 0.25 pC into the varactor gates as the swing builds, far more than the copy could take within 20 ppm, so a low-threshold transmission gate bypasses the 133 kohm in sleep and through the start, until the quiet timer opens it. The off band switches take their bias through 36 kohm from vrefb, a 1 kohm, 2 pF copy of vref of their own, so a band cell switching never touches vrefq. An on band switch has its drain and source on vlo, a rail at 8% of vdd, so that its gate stays under 1.95 V at the top of the supply range.
 
 The mixer's RF device is a common-gate stage whose source is AC-coupled from the tail, so its 2fo drive is in anti-phase with the LO peaks. The fo terms of the commutated DC and of the commutated 2fo then cancel and the 3fo terms add.
 
@@ -92,13 +94,14 @@ Every row of the specification is met at the three CI corners except start_curre
 | Cell | Contents |
 |---|---|
 | resco_core | cross-coupled 200 um NMOS pair with capacitive gate dividers and 3 kohm bias resistors to vgb, 200 ohm poly class-C tail with its switch on startb, 66-finger start tail on nstart, 2.9 pF Ctail, kick capacitor from enb to ta |
-| resco_varactor | two 200-unit cap_var_hvt arrays, AC-coupled through 7.3 pF a side, gates biased from vrefv through 4 kohm, wells on vtune |
-| resco_bandbank | three binary MIM-switch-MIM cells with their drivers, switch drain and source biased at vrefv when off and at vlo when on through 36 kohm, and the fixed tank MIM |
+| resco_varactor | two 200-unit cap_var_hvt arrays, AC-coupled through 7.3 pF a side, gates biased from vrefq through 4 kohm, wells on vtune |
+| resco_bandbank | three binary MIM-switch-MIM cells with their drivers, switch drain and source biased at vrefb when off and at vlo when on through 36 kohm, and the fixed tank MIM |
 | resco_detector | two-PMOS peak detector with AC-coupled gates biased at vbpd through 30 kohm, 20 kohm and 75 fF load |
-| resco_ota | five-transistor OTA at 20 uA with 3.5 pF compensation, sleep hold at vref, replica comparator with preset pull-up and pull-down, fire pair, floor pull-up, handover comparator and latch |
+| resco_ota | five-transistor OTA at 40 uA with 3.5 pF compensation and its sleep hold at vref |
+| resco_handover | the start controller: class-C replica with its three current levels, preset comparator with its replica-ready gate, one-switch pull-up, pull-down and floor pull-up, fire pair and start-tail cut on the firing threshold, handover comparator with its full-swing stage, latch, preset hold and quiet timer |
 | resco_mixer | LO pair on ta and tb, common-gate RF device AC-coupled from the tail with its own current sink and gate-bias replica, trim MIM at mp and mn |
 | resco_buffer | differential pair from mp and mn, 1.5 mA mirrored tail, trim MIM at outp and outn |
-| resco_bias | enable buffer, iref master with its transmission-gate switch, enable kicks, PMOS mirror, start diode with its latch switch, output-path master, vref filter, vlo divider, detector replica |
+| resco_bias | enable buffer, iref master with its transmission-gate switch, enable kicks, PMOS mirror at 100 uA, start diode with its latch switch, output-path master, the bank's copy of vref (vrefb), the varactor's filtered copy (vrefq) with its bypass, vlo divider, detector replica |
 | resco_ind_lo, resco_ind_hi | lumped centre-tapped inductors, 10 nH differential, Q 10 at 810 MHz and Q 8 at 2.44 GHz |
 | resco_divider | AC-coupled self-biased inverter on ta with an equal dummy on tb, three TSPC divide-by-2 stages behind an enable header, NOR output held low in sleep (`doc/divider.md`) |
 | resco_top | wiring only |
@@ -128,15 +131,15 @@ Each bench under `benches/` is a plain ngspice deck around `resco_top`, sharing 
 
 | Bench | Figures | What it does |
 |---|---|---|
-| lo | ratio, fo_dbc, f2o_dbc, swing_mv, idd_ma, stress_*, code and vtune per edge | a command bench (`python3 -m measure.lo_search`): two survey runs find the band code and vtune that put the output within 5 MHz of 2.400 GHz and of 2.4835 GHz, then one run per edge, measured over its last 200 ns; it reports the lower swing, the worse spurs and stress, and the higher current |
-| tune | low_ghz, high_ghz, overlap_mhz | one run stepping through the 8 codes, 420 ns each, with vtune at 0.2 V then 1.6 V in each, measured over the windows in `benches/tune_windows.txt` |
-| wake | wake_ns, env_overshoot_db, start_ratio, conduction_deg, stress_*, logic_code_moves, div_ratio | enable at 50 ns, 1.4 us after it, final values over the last 100 ns; the band-select logic runs in Icarus through d_cosim on code 3, stored by an earlier wake, and drives the band pins |
-| model | freq_error_pct, low_ghz, high_ghz, overlap_mhz | a command bench (`python3 -m measure.model`): one run per code at a vtune staircase, a fit of the model's parameters, then the compiled model against the transistors at other codes and vtune (`doc/model.md`) |
+| lo | ratio, fo_dbc, f2o_dbc, swing_mv, idd_ma, stress_*, code and vtune per edge | a command bench (`python3 -m measure.lo_search`): short survey wakes find the band code and vtune that put the output within 5 MHz of 2.400 GHz and of 2.4835 GHz, then one 250 ns run per edge, measured over its last 100 ns; it reports the lower swing, the worse spurs and stress, and the higher current |
+| tune | low_ghz, high_ghz, overlap_mhz, vrefq_mv, vrefq_ppm | eight runs, each from an operating point at vtune 0.2 or 1.6 V, turning bank bits on only (see doc/failures.md), measured over the windows in `benches/tune_windows.txt`; it prints the varactor bias copy's distance from vref at the end of each run |
+| wake | wake_ns, env_overshoot_db, start_ratio, conduction_deg, preset_mv, copy_mv, copy_ppm, kvco_ppm_v, stress_*, logic_code_moves, div_ratio | enable at 50 ns, final values over the 100 ns before a 20 mV vtune step at 700 ns, which gives Kvco; the band-select logic runs in Icarus through d_cosim on code 3, stored by an earlier wake, and drives the band pins |
+| model | freq_error_pct, low_ghz, high_ghz, overlap_mhz | a command bench (`python3 -m measure.model`): runs at held vtune that turn bank bits on, a fit of the model's parameters, then the compiled model against the transistors at other codes and vtune (`doc/model.md`) |
 | divider | ratio | the divider alone, driven from a sine through 100 ohm a side at 700 and 930 MHz and 0.7 and 1.0 V |
 | logic | failures, unknown_outputs | RTL only, at tt: the Icarus reset test, then the logic in d_cosim around the compiled model with the tt card (`doc/logic.md`) |
 | flow | setup_slack_ns, hold_slack_ns, violations | OpenROAD-flow-scripts on sky130hd, then OpenSTA at the slow and fast Liberty corners with a 5% derate |
-| step | overshoot_pct, squeg_events | vref 0.9 V, down to 0.735 V at 500 ns, back up at 1000 ns |
-| pn | pn_1mhz_dbc | an estimate, from Leeson's formula (see below) |
+| step | overshoot_pct, squeg_events | vref 0.9 V, down to 0.735 V at 400 ns, after the quiet timer, back up at 850 ns |
+| pn | pn_1mhz_dbc, pn_leeson_dbc, one figure per modulation term, the sensitivities and densities | an estimate (see below) |
 | sleep | idd_na | a wake, then 20 us of sleep, averaged over the last 10 us, iref pin included |
 
 wake_ns is the latest of three times after enable, which the bench also prints: the envelope of the core within 1 dB of its final value, vgb within 10%, and the output frequency within 100 ppm. The frequency is a mean of the output's zero crossings over a sliding window of 8 core cycles. The bench refuses a record whose frequency still moves by 20 ppm or more across the final 100 ns. start_ratio is the mean core current from 5 ns after enable (past the kick and the charging of Ctail) until the handover latch turns the start tail off, over the final mean.
@@ -153,7 +156,12 @@ The stress figures are peaks by device group, from the device table in `measure/
 | buffer | xbuf.xm1, xbuf.xm2 | stress_buffer_vgd_v, stress_buffer_vgs_v, stress_buffer_vds_v |
 | var | xvar.xva, xvar.xvb | stress_var_v, gate to well |
 
-The phase-noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The pn bench takes the swing and frequency from a transient, the loaded Q and parallel resistance from an .ac of the tank with the pair held off, and the pair's and tail's noise from a .noise of a second core biased at the class-C mean current. It applies Leeson's formula with no flicker corner and adds 20 log 3 for the tripling.
+The phase-noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The pn bench adds two kinds of terms at 1 MHz:
+
+- Leeson's term: the swing and frequency from a transient, the loaded Q and parallel resistance from an .ac of the tank with the pair held off, and the pair's and tail's noise from a .noise of a second core at the class-C mean current, with no flicker corner, plus 20 log 3 for the tripling.
+- One modulation term for each low-frequency source that moves the tank, (3 K S)^2 / (2 fm^2), with K from a step in the bench's own transient (vref +5 mV, vtune +10 mV, vdd +10 mV after the carrier has settled, the transfer at 1 MHz from each step response) and S from .noise: the OTA's input noise, the detector's output noise (a power average over 16 operating points across the core cycle, an upper bound for the sources at its gates), the bench's reference source, each varactor gate's bias resistor, the varactor's bias copy, vtune's pin resistor, and the core's tail and pair at 1 MHz with flicker.
+
+It leaves out the supply's noise (the bench's supply is ideal, so the datasheet gives the supply noise that adds 1 dB), the pair's mismatch flicker, and the mixer's, buffer's and divider's own noise. `make tone` checks the step-derived sensitivities against small tones on vref, vtune and vdd at tt, ss_cold and ff_hot, and writes `doc/tone.md`.
 
 ## Layout
 

@@ -218,6 +218,25 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **Result:** along this lever each degree taken off the conduction angle at ff_hot_low adds about 12 mV to the start peak at ff_hot, and the present circuit needs 4.3 degrees with 54 mV of stress margin. Attempt 3 meets both, with 0.1 degree and 3 mV to spare, which the redrawn core's extraction alone can take away, and at ff_passives_high it gives 176.8 degrees with wake_ns at 393 ns. It stays unadopted, and the row stays pending.
 - **Next:** a lever that narrows the pulse without raising the start peak, for example a lower start overshoot (the envelope's 5 to 6 dB) so that the start stress leaves room for the larger gate share.
 
+## A folded resistor in the start controller simulated 20% high
+
+- **Failed:** the first extracted resco_handover left vgb about 50 mV high through the preset hold, and the wake at tt took 120 ns.
+- **Cause:** the replica's 4.5 kohm source resistor was drawn as two 2 um segments. Each res_high_po segment carries its own contact head of about 0.68 kohm, so the pair came out at 5.58 kohm. LVS merges series resistors without comparing their bodies, so it passed.
+- **Fix:** every resistor in the cell is one straight segment, as the schematic writes it.
+
+## The OTA's tail would not draw wider than its pair's row
+
+- **Failed:** with the tail at 5 um in two or four fingers, the extraction gave 4 um, and LVS refused it.
+- **Cause:** not traced. The tail stands in the input pair's row, which the script lays out for 2 um tail fingers, and every finger came out 80% of its drawn width.
+- **Fix:** the tail stays at two 2 um fingers (40 uA) and the pair and mirror at 2.5 and 5 um, so the OTA runs at about 2.2 times its former gm.
+
+## A band cell turned off holds its switch near vlo (open)
+
+- **Seen:** in the tune and model benches, a band code reached by turning a bit off while the circuit runs gave a frequency 690 ppm below the same code started from rest (tt), and the 4x cell's switch took about 60 ns to land after turning on at ss_cold.
+- **Cause:** each cell's bias inverter pulls an off switch's drain and source up to vrefb (0.9 V) through a PMOS whose body is at vdd. With its source at 0.9 V that PMOS sits about 0.9 V in body bias and passes a few nA (6.9 nA at tt), so a switch turned off keeps its drain and source near vlo for tens of microseconds. A code move by the band-select logic, made in sleep, and every SAR trial that turns a bit off are affected.
+- **Benches:** the tune and model benches only turn bits on, and tune never turns bit 2 on, so every tuning point is settled.
+- **Next:** the bias inverter's PMOS in an n-well of its own tied to vrefb, or an NMOS pull-up to vrefb, which needs the drawn band bank changed.
+
 ## Envelope overshoot above the 3 dB target (open)
 
 - **Failed:** the envelope overshoots its final value by 5.4 dB at tt, 5.8 dB at ss_cold and 4.7 dB at ff_hot on the schematic, and by 6.0, 6.2 and 5.1 dB with the drawn cells (CI run), against a design target of 3 dB. The start stress rows hold (2.25 V at most, at ff_hot).

@@ -230,6 +230,13 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **Cause:** not traced. The tail stands in the input pair's row, which the script lays out for 2 um tail fingers, and every finger came out 80% of its drawn width.
 - **Fix:** the tail stays at two 2 um fingers (40 uA) and the pair and mirror at 2.5 and 5 um, so the OTA runs at about 2.2 times its former gm.
 
+## Start current at the slow crossings with the drawn start controller (open)
+
+- **Failed:** with resco_ota and resco_handover drawn, `make crossings` gives a start ratio of 1.79 at ss_cold_low, 1.82 at ss_hot_low and 1.84 at ss_passives_low, against 2.03 to 2.08 on their schematics.
+- **Cause:** the drawn cells add about 24 fF of wiring on nbias and 21 fF on pb, and nbias's load grew with the new mirror copies, so the enable kicks in resco_bias, sized for the old loads, leave the bias further short at enable and the start tail comes up later.
+- **Attempt:** a 0.17 pF nbias kick in place of 0.12 pF: 2.04 at ss_cold_low, but the start peak at ff_hot rose from 2.251 to 2.328 V gate to drain, past the 2.3 V row, because the kick scales with the supply.
+- **Next:** a kick whose size does not follow the supply, for example from a node that swings to a fixed level at enable.
+
 ## A band cell turned off holds its switch near vlo (open)
 
 - **Seen:** in the tune and model benches, a band code reached by turning a bit off while the circuit runs gave a frequency 690 ppm below the same code started from rest (tt), and the 4x cell's switch took about 60 ns to land after turning on at ss_cold.

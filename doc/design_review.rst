@@ -229,7 +229,7 @@ where a row says so.
        2.5 times its former gm. The detector's bias carries flicker from the nbias mirror;
        three attempts to filter or replace that bias broke the loop or the start
        (failures.md), so the detector's term still dominates.
-     - pn bench: PN_RESULT
+     - pn bench: -100.3, -106.1 and -101.6 dBc/Hz at tt, ss_cold and ff_hot, missed and pending. Leeson -118.2, OTA -122.2 and detector -100.4 (an upper bound) at tt.
    * - R21
      - vref reached the varactor gates and band switches through an 80 MHz filter (33 MHz/V
        at fo), and vdd pushes fo.
@@ -238,7 +238,7 @@ where a row says so.
        30 kHz), bypassed to vref in sleep and through the start; the bank keeps its 80 MHz
        copy on a node of its own, vrefb. The datasheet gives Kvco, pushing, the vref transfer
        and the reference and supply noise that add 1 dB.
-     - pn bench and `make tone`: TONE_RESULT
+     - pn bench: Kvco 37.3 and vref transfer 13.2 MHz/V at fo at tt, the vrefq term -136.5 dBc/Hz; `make tone` agrees within 0.4 dB at three corners. Reference and supply noise for +1 dB: 175 and 251 nV/rtHz at tt.
    * - R22
      - The preset left vgb 120 mV (tt) and 190 mV (ff_hot) above its class-C value, and the
        loop walked it down with a 65 ns time constant.
@@ -247,20 +247,20 @@ where a row says so.
        class-C level at tt, ss_cold and ff_hot; the preset holds vgb there for about 25 ns
        after the handover; the OTA's faster loop finishes the rest. The wake bench prints
        the distance 20 ns after the handover (preset_mv).
-     - wake bench: WAKE_RESULT
+     - wake bench: wake_ns 94, 86 and 97 ns, preset_mv +78, +30 and +135 at tt, ss_cold and ff_hot; the target of 30 mV is met at ss_cold only, because vgb rings about the replica's level through the hold. Crossings: 69 to 199 ns.
    * - R23
      - Start current below twice class C on the slow process at 1.62 V.
      - blocks start_current
      - The cause was pb, whose 20 uA master took some 8 ns to settle, so every PMOS source
        ran short through the start; pb's master runs at 100 uA. The start tail is cut to a
        quarter at the firing threshold, which keeps the ff_hot start peak under 2.3 V.
-     - wake bench: START_RESULT
+     - wake bench: start_ratio 2.68, 2.19 and 2.53 at tt, ss_cold and ff_hot, start peak 2.251 V at ff_hot. At the slow crossings 1.79 to 1.84, pending.
    * - R24
      - Conduction above 180 degrees at ff, 1.62 V, 85 C and with the passives high.
      - a project row fails outside CI
      - Not fixed: the gate share that narrows the pulse raises the start peak at ff_hot,
        and the present start leaves no room for it (crossings.md, failures.md).
-     - `make crossings`: CLASSC_RESULT
+     - `make crossings`: 184.8 and 182.1 degrees, pending; 171.6, 168.8 and 172.2 at the CI corners.
    * - R25
      - The handover comparator tripped 42 to 134 mV before vdet reached vref, and one cell
        held six functions.
@@ -268,19 +268,19 @@ where a row says so.
      - resco_handover, drawn, holds the start controller; a PMOS against a mirror sink
        squares the comparator's output at its balance point. resco_ota keeps the amplifier,
        its compensation and its sleep hold, drawn with an ABBA input pair.
-     - handover bench on the extracted cell, handover_trip: TRIP_RESULT
+     - handover bench on the extracted cell, handover_trip: -3.7, -6.9 and +4.1 mV at tt, ss_cold and ff_hot, SIGNOFF PASS; resco_ota's regulation_offset -9.8, -28.1 and -4.2 mV, SIGNOFF PASS.
    * - R26
      - CI took 50 minutes on 8 cores and 270 CPU minutes.
      - past the 30 minute aim
      - Tuning, model and lo points from settled states in short runs, a 10 ps maximum step
        in the frequency benches, a shorter wake and step, the cells' configurations side by
        side, one function that starts ngspice.
-     - `.ci/run` on a clean clone: CI_RESULT
+     - `.ci/run` on a clean clone of 0174a8a: 29 min 15 s wall, rows 19.5 min, faults 8.3 min, every row, corner, mismatch sample and fault kept.
    * - R27
      - vref's own noise reaches the loop at the OTA's reference input.
      - a reference tolerance
      - A term of its own (the bench's 1 kohm source) and the tolerance in the datasheet.
-     - pn bench: REF_RESULT
+     - pn bench: -138.9 dBc/Hz at tt from the bench's 1 kohm; 175 nV/rtHz at the pin adds 1 dB to the present total.
    * - R28
      - The filtered copy of vref is not stiff against a vtune step, a band cell switching or
        the start's pumping.
@@ -290,7 +290,7 @@ where a row says so.
        the quiet timer opens it about 250 ns after the handover. The bank's off bias is on
        vrefb, so a band cell switching never touches vrefq. A vtune step moves vrefq by about
        5% of the step. The wake and tune benches print the copy's distance from vref.
-     - wake and tune benches: COPY_RESULT
+     - wake bench: copy_ppm 7, 7 and 9 at tt, ss_cold and ff_hot, at most 16 at the crossings; tune bench 5, 8 and 4 ppm at tt, ss_cold and ff_hot, 9 and 3 ppm at the passives crossings.
    * - R29
      - A faster loop cannot replace a preset that lands, and a narrowing loop is a mode change.
      - wake_up_stretch
@@ -302,7 +302,7 @@ where a row says so.
      - estimate error
      - The gate resistors are a term of their own at Kvco/2 a side; Kvco comes from a vtune
        step over the varactor's own bias.
-     - pn bench: VAR_RESULT
+     - pn bench: gate resistors -128.1, -133.2 and -125.5 dBc/Hz at tt, ss_cold and ff_hot.
    * - R31
      - CI could not reach 30 minutes as planned, and tone fits would add about 170 CPU
        minutes.

@@ -4,7 +4,7 @@ RESCO is a 2.4 GHz local-oscillator IP for a duty-cycled ISM radio on SKY130. A 
 
 The start-up scheme follows the class-C VCO with a class-AB start and a 2fo-driven tripler in *Design of a class-C VCO using a frequency tripler to reach 17.8 to 19.19 GHz* (Tabriz Journal of Electrical Engineering, vol. 48, no. 4), abstract.
 
-Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. The core, the varactor, the band bank, the detector and the OTA are drawn, and the whole-circuit benches simulate them from their extracted netlists.
+Everything is hand-written SPICE in the kit's 1.8 V MOS, its MOS varactor, cap_mim_m3_1 and res_high_po, one cell a file under `spice/`. The inductors are lumped models. The core, the varactor, the band bank, the detector, the OTA and the start controller (resco_handover) are drawn, and the whole-circuit benches simulate them from their extracted netlists.
 
 A band-select search picks one of eight bands. A transistor-level divider gives fo/8, and synthesisable SystemVerilog counts it against a 32 MHz reference clock, runs a three-trial SAR once after reset and then moves the stored band code by one step at most between wakes. A Verilog-A baseband model, fitted to the whole circuit at each corner, runs the long duty-cycled sequences and the logic's bench.
 
@@ -57,24 +57,24 @@ The divider takes ta through a small MIM into a self-biased inverter, with an eq
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, holds every figure of the specification at each corner, each naming its run and whether it comes from the model, the schematic or the extracted layout, with the timing of a wake-up and of the band search and the main curves. The table below is a summary of the same CI run (`bash .ci/run` on a clean clone, `signoff run signoff/resco.toml`). The whole-circuit benches simulate the core, varactor, band bank, detector and OTA from their extracted layouts (wiring capacitance, no wire resistance) and the mixer, buffer, bias, divider and inductors from their schematics, so signoff labels their rows "on the schematic". Phase noise is an estimate.
+The datasheet, `doc/datasheet.md`, holds every figure of the specification at each corner, each naming its run and whether it comes from the model, the schematic or the extracted layout, with the timing of a wake-up and of the band search, the phase-noise estimate term by term, the sensitivities and the main curves. The table below is a summary of the same CI run (`bash .ci/run` on a clean clone of commit 0174a8a, `signoff run signoff/resco.toml`). The whole-circuit benches simulate the core, varactor, band bank, detector, OTA and start controller from their extracted layouts (wiring capacitance, no wire resistance) and the mixer, buffer, bias, divider and inductors from their schematics, so signoff labels their rows "on the schematic". Phase noise is an estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| tuning: lowest and highest output frequency, least overlap | 2.4 GHz or less, 2.4835 GHz or more, 10 MHz or more | 2.252 to 2.623 GHz, 53.8 MHz | 2.160 to 2.511 GHz, 35.3 MHz | 2.352 to 2.743 GHz, 74.4 MHz | met |
-| wake-up, band-select logic active (wake_up; stretch 200 ns) | 400 ns or less | 233 ns | 43 ns | 253 ns | met; stretch missed at tt and ff_hot |
-| start current over class C (start_current) | 2 or more | 2.48 | 1.74 | 3.00 | **missed at ss_cold, pending** |
-| phase noise at 1 MHz, estimate | -108 dBc/Hz or less | -117.8 | -117.9 | -117.8 | met, stretch met |
-| fo and 2fo spurs, worse band edge | -30 dBc or less | -44.0, -62.5 | -35.0, -55.0 | -43.8, -63.0 | met; 8 mismatch samples at tt: -43.2, -58.0 worst |
-| output swing, lower band edge | 250 mV or more | 712 mV | 332 mV | 650 mV | met |
-| supply current (tt) and sleep current at 85 C | 9 mA, 2000 nA or less | 5.06 mA, 82 nA | 40 nA | 789 nA | met |
-| loop overshoot after a vref step, squegging | 20% or less, none | 1.2%, 0 | 1.2%, 0 | 1.7%, 0 | met |
-| Verilog-A model against transistors, worst point (model_agreement) | 0.3% or less | 0.173% | 0.167% | 0.187% | met |
+| tuning: lowest and highest output frequency, least overlap | 2.4 GHz or less, 2.4835 GHz or more, 10 MHz or more | 2.252 to 2.622 GHz, 54.1 MHz | 2.160 to 2.510 GHz, 35.4 MHz | 2.352 to 2.743 GHz, 74.8 MHz | met |
+| wake-up, band-select logic active (wake_up; stretch 200 ns) | 400 ns or less | 94 ns | 86 ns | 97 ns | met, stretch met |
+| start current over class C (start_current) | 2 or more | 2.68 | 2.19 | 2.53 | met |
+| phase noise at 1 MHz, estimate (stretch -115 at tt) | -108 dBc/Hz or less | -100.3 | -106.1 | -101.6 | **missed, pending**; stretch missed |
+| fo and 2fo spurs, worse band edge | -30 dBc or less | -43.6, -55.0 | -34.8, -47.8 | -44.0, -55.1 | met; 8 mismatch samples at tt: -43.1, -51.5 worst |
+| output swing, lower band edge | 250 mV or more | 817 mV | 418 mV | 752 mV | met |
+| supply current (tt) and sleep current at 85 C | 9 mA, 2000 nA or less | 5.57 mA, 103 nA | 42 nA | 983 nA | met |
+| loop overshoot after a vref step, squegging | 20% or less, none | 1.1%, 0 | 0.9%, 0 | 1.8%, 0 | met |
+| Verilog-A model against transistors, worst point (model_agreement) | 0.3% or less | 0.167% | 0.165% | 0.164% | met |
 | logic bench failures, unknown outputs after reset (RTL) | 0 | 0, 0 | | | met |
 | flow: setup and hold slack at slow and fast with 5% derate, routing violations | 0 or more, 0 | 1.24 ns, 0.110 ns, 0 | | | met |
 | own rows: conduction angle, start and steady stress, divider ratio, code held, model band set | see the datasheet | met | met | met | met |
 
-Every row of the specification is met at the three CI corners except start_current at ss_cold, so the verdict is SIGNOFF OPEN, and each drawn cell's own configuration gives SIGNOFF PASS.
+Every row of the specification is met at the three CI corners except phase_noise, so the verdict is SIGNOFF OPEN, and each drawn cell's own configuration gives SIGNOFF PASS. The phase-noise estimate now carries every term that moves the tank, and the detector's term (-100.4 dBc/Hz at tt, an upper bound) is what misses; the earlier -117.8 was Leeson's term alone.
 
 ## Pins
 
@@ -122,8 +122,9 @@ On a fresh machine two commands set the project up: `make setup` (a virtual envi
 - `make model` compiles the Verilog-A model, `make model-cards` fits the cards in `model/cards/` again (about 11 CPU minutes a corner), and `make model-sequence` runs 1000 wake-ups on the model and plots a few.
 - `make flow` takes the band-select logic through OpenROAD-flow-scripts on sky130hd into `build/flow/` and prints its slack and violations.
 - `make sar CORNER=tt` runs the SAR after reset on the whole circuit at one corner, outside CI (about 45 minutes).
+- `make tone` runs the tone bench and the pn bench at tt, ss_cold and ff_hot, outside CI (about 15 CPU minutes a corner), and writes `doc/tone.md`.
 
-The CI run behind the figures took 64 minutes of wall time on this 8-core machine, against the 30 minutes that CI aims at, with two single-thread simulations of our own beside it for most of its length. `signoff run signoff/resco.toml` spent 39 minutes on the rows and 23 minutes on the planted faults, most of it the varactor fault, which refits the model at three corners (about 11 CPU minutes each). At tt the benches took these wall times before the divider and the logic were added, each one ngspice thread: lo 9.0 min (five transients), each lo mismatch sample about 7.4 min, tune 10.3 min, wake 5.0 min, step 4.8 min, pn 3.7 min and sleep 0.5 min. The model bench takes about 11 CPU minutes a corner, the logic bench 2 and the flow 3.
+The CI run behind the figures took 29 minutes 15 seconds of wall time on this 8-core machine, with nothing else running: `signoff run signoff/resco.toml` spent 19.5 minutes on the rows and 8.3 minutes on the planted faults, and the six drawn cells' configurations ran side by side in under a minute. Each bench job at tt took, one ngspice thread each with eight jobs sharing the machine: lo 3.7 min, tune 7.0, wake 5.3, pn 5.7, step 3.0, sleep 1.0, divider 2.5, model 6.4 (its runs two at a time), logic 1.9 and flow 3.4. Each lo mismatch sample takes about as long as lo at tt.
 
 ## Benches
 
@@ -173,18 +174,19 @@ Each drawn cell is placed and wired by its own Tcl script under `layout/`, which
 | resco_varactor | two 200-unit arrays mirrored about the tank axis, 15277 um2 | varactor: .ac at 810 MHz, vtune 0.2 and 1.6 V | tuning_swing, differential capacitance swing | 290 fF or more | 331 fF | 298 fF | 358 fF | SIGNOFF PASS |
 | resco_bandbank | unit MIMs in two columns inside a ring of dummies, fixed MIMs on the axis, switches, resistors and drivers below, 14494 um2 | bandbank: .ac at 810 MHz, codes 0, 1, 2 and 4 | binary_weighting, code 4 step over code 1 step | 3.6 to 4.4 | 4.077 | 4.070 | 4.085 | SIGNOFF PASS |
 | resco_core | pair as a cross-quad, coupling MIMs stacked on the axis, tail stack below, 7644 um2 | core: .ac at 810 MHz into ta and tb held at vdd, vgb 1.1 V, class-C tail on | negative_conductance, differential small-signal conductance | 3.75 mS or more | 4.68 mS | 4.35 mS | 5.19 mS | SIGNOFF PASS |
-| resco_ota | OTA, comparators and latch in rows, compensation MIM beside them, 3730 um2 | ota: vgb held at 1.0 V, vdet swept about vref | regulation_offset, vdet over vref at zero output current | -40 to 40 mV | -9.2 mV | -22.6 mV | -3.8 mV | SIGNOFF PASS |
+| resco_ota | amplifier in one tier under its compensation MIM, ABBA input pair and mirror with dummies, 2404 um2 | ota: vgb held at 1.0 V, vdet swept about vref | regulation_offset, vdet over vref at zero output current | -40 to 40 mV | -9.8 mV | -28.1 mV | -4.2 mV | SIGNOFF PASS |
+| resco_handover | three tiers on an m3 bus, both comparator pairs ABBA with dummies, each resistor one straight segment, 5347 um2 | handover: vdet ramps at 0.1 V/us through vref after a sleep | handover_trip, vdet less vref when start falls | -10 to 10 mV | -3.7 mV | -6.9 mV | +4.1 mV | SIGNOFF PASS |
 
 The figures are from the same CI run, each on the cell's extracted netlist. Each configuration also checks DRC (without density and antenna rules) and LVS. The band bank's configuration plants a fault in its layout script (a missing via to the fixed MIMs), which LVS must catch, and resco.toml plants one in the circuit (the iref switch's PMOS on the wrong enable phase), which the sleep row must catch. Both are caught.
 
 ![The drawn core](doc/core_layout.png)
 
-The core's pair is a cross-quad of 20-finger halves, with the sources of both rows facing a shared tail plate in the middle. The coupling MIMs are stacked on the axis, so each tank node reaches one top plate and each gate one bottom plate from its own side. Below the quad follow the start tail, Ctail as four units, and the class-C resistors with their switch. The band bank's unit MIMs stand in two columns mirrored about the tank axis inside a ring of dummies with both plates on vss, with the switches, bias resistors and drivers below. The varactor's arrays are mirrored about the tank axis, and the detector's pair sits side by side in one orientation.
+The core's pair is a cross-quad of 20-finger halves, with the sources of both rows facing a shared tail plate in the middle. The coupling MIMs are stacked on the axis, so each tank node reaches one top plate and each gate one bottom plate from its own side. Below the quad follow the start tail, Ctail as four units, and the class-C resistors with their switch. The band bank's unit MIMs stand in two columns mirrored about the tank axis inside a ring of dummies with both plates on vss, with the switches, bias resistors and drivers below. The varactor's arrays are mirrored about the tank axis, and the detector's pair sits side by side in one orientation. The OTA is one tier under its compensation MIM, with its input pair and mirror as ABBA with a dummy at each end. The start controller stands in three tiers fed from a bus of m3 lines at its left edge, with both comparator pairs ABBA and the nodes that set the preset's speed (vrep, fz, vgb) kept short.
 
 ## Crossings
 
-The specification's ranges allow crossings that the three CI corners do not cover. `make crossings` runs the wake, step and lo benches at six of them, and the tune bench at the two passives crossings, on the extracted cells, outside CI. The results, with the misses, are in `doc/crossings.md`. In short, every row holds at every crossing except start_current on the slow process (1.43 to 1.70, the cause of the pending ss_cold miss) and class_c on the fast process at 1.62 V and 85 C (184 degrees) and with the passives high (182 degrees). Both stand in `signoff/pending`.
+The specification's ranges allow crossings that the three CI corners do not cover. `make crossings` runs the wake, step and lo benches at six of them, and the tune bench at the two passives crossings, on the extracted cells, outside CI. The results, with the misses, are in `doc/crossings.md`. In short, wake-up holds within 200 ns at every crossing, and every row holds except start_current on the slow process at 1.62 V and with the passives low (1.79 to 1.84, where the schematic gave 2.03 to 2.08) and class_c on the fast process at 1.62 V and 85 C (184.8 degrees) and with the passives high (182.1 degrees). Both stand in `signoff/pending`.
 
 ## Status
 
-Every part of the specification is built: the five cells of the specification with the bias, the divider, the Verilog-A model with its fitting bench, the band-select logic with its bench around the model, reset test and flow, and the four planted faults (iref switch polarity and a quarter-size varactor coupling cap in the circuit, a missing via in the band bank's layout, a swapped SAR compare in the logic). Every row of the specification is met at the three CI corners except start_current at ss_cold, and the verdict of `signoff run signoff/resco.toml` is SIGNOFF OPEN. Outside CI, the SAR after reset on the whole circuit (`make sar`) lands on a right band at tt, ss_cold and ff_hot (`doc/datasheet.md`). `signoff/pending` lists every row that is not met, with its best figure and its attempts. Design failures met so far are in `doc/failures.md`, and the design reviews' findings with their tests in `doc/design_review.rst`.
+Every part of the specification is built: the five cells of the specification with the bias, the start controller and the divider, the Verilog-A model with its fitting bench, the band-select logic with its bench around the model, reset test and flow, and the four planted faults (iref switch polarity and a quarter-size varactor coupling cap in the circuit, a missing via in the band bank's layout, a swapped SAR compare in the logic). Every row of the specification is met at the three CI corners except phase_noise, whose estimate now carries every modulation term and misses by 2 to 8 dB on the detector's bias noise, and the verdict of `signoff run signoff/resco.toml` is SIGNOFF OPEN. Outside CI, the SAR after reset on the whole circuit (`make sar`) landed on a right band at tt, ss_cold and ff_hot on the previous circuit (`doc/datasheet.md`); it has not been run again on the present one. `signoff/pending` lists every row that is not met, with its best figure and its attempts, and the band bank's off bias, which a code move made in sleep meets. Design failures met so far are in `doc/failures.md`, and the design reviews' findings with their tests in `doc/design_review.rst`.

@@ -2,7 +2,7 @@
 
 RESCO is a 2.4 GHz local-oscillator source for a duty-cycled ISM transceiver on SKY130. A class-C LC VCO near 810 MHz is tripled to 2400 to 2483.5 MHz by a single-balanced mixer and driven off chip by a differential buffer. The core starts in class AB and an amplitude loop hands it over to class C, so the carrier is usable within 400 ns of enable and the radio can sleep between packets. A band-select search picks one of eight bands from a count of fo/8 against the reference clock, once after reset and by one step at most at each later wake.
 
-Each figure on this page names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Whole circuit" means every block as transistors, with the core, varactor, band bank, detector and OTA simulated from their extracted layouts and the mixer, buffer, bias, divider and inductors from their schematics.
+Each figure on this page names the run that made it and whether it comes from the model, the schematic or the extracted layout. "Whole circuit" means every block as transistors, with the core, varactor, band bank, detector, OTA and start controller (resco_handover) simulated from their extracted layouts and the mixer, buffer, bias, divider and inductors from their schematics.
 
 ## Pins
 
@@ -14,7 +14,7 @@ The analog macro is `resco_top`, and the band-select logic `resco_band_search` i
 | en | both | input | CMOS | high runs, low cuts every current of the macro |
 | vtune | resco_top | input | 0.2 to 1.6 V | varactor control, held at 0.9 V while the logic counts |
 | band0 to band2 | resco_top | input | CMOS | band code from the logic's code[2:0]; each set bit adds capacitance, so code 0 is the highest band |
-| vref | resco_top | input | 0.9 V, up through sleep | amplitude reference and varactor bias |
+| vref | resco_top | input | 0.9 V, up through sleep | amplitude reference, and through two copies the varactor and band bank bias; carries about 57 pF in sleep and through the start, while the varactor copy's bypass is closed |
 | iref | resco_top | input | 20 uA into the pin | bias reference, may stay connected in sleep |
 | outp, outn | resco_top | output | vdd ± 0.45 V | tripled carrier into 200 fF a side |
 | fdiv | resco_top | output | CMOS | fo/8 from the transistor-level divider, low in sleep, to the logic's div |
@@ -35,17 +35,24 @@ The analog macro is `resco_top`, and the band-select logic `resco_band_search` i
 
 ## Wake-up timing
 
-When en rises, a kick of about 20 mV starts the core in class AB on the stored band code, with a start tail at two to three times the class-C current and vgb preset from a replica. A handover comparator ends the start once vdet reaches vref, and from then on the amplitude loop alone holds the swing in class C. wake_ns is the latest of three times after enable: the core envelope within 1 dB of its final value, vgb within 10%, and the output frequency (a mean over 8 core cycles) within 100 ppm of its final value.
+When en rises, a kick of about 20 mV starts the core in class AB on the stored band code, with a start tail at two to three times the class-C current and vgb preset from a replica. A handover comparator ends the start once vdet reaches vref, the preset holds vgb on the replica's class-C level for about 25 ns, and from then on the amplitude loop alone holds the swing in class C. About 250 ns after the handover the quiet timer opens the bypass of the varactor's bias copy; the carrier has settled well before. wake_ns is the latest of three times after enable: the core envelope within 1 dB of its final value, vgb within 10%, and the output frequency (a mean over 8 core cycles) within 100 ppm of its final value.
 
 | Time after enable | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| envelope within 1 dB | 75.8 ns | 34.1 ns | 103.0 ns |
-| vgb within 10% | 20.6 ns | 11.0 ns | 55.8 ns |
-| frequency within 100 ppm, so wake_ns | 233.3 ns | 42.8 ns | 253.1 ns |
-| envelope overshoot (design target 3 dB, no row) | 5.8 dB | 6.0 dB | 5.0 dB |
-| fdiv in steady class C, code 3, vtune 0.9 V | 102.66 MHz | 98.53 MHz | 106.90 MHz |
+| envelope within 1 dB | 28.6 ns | 30.9 ns | 64.6 ns |
+| vgb within 10% | 25.0 ns | 22.0 ns | 40.6 ns |
+| frequency within 100 ppm, so wake_ns | 94.0 ns | 85.6 ns | 96.8 ns |
+| vgb 20 ns after the handover, less its final value (design target 30 mV) | 78 mV | 30 mV | 135 mV |
+| envelope overshoot (design target 3 dB, no row) | 5.6 dB | 6.1 dB | 4.8 dB |
+| varactor bias copy from vref at the end (budget 20 ppm of fo) | -0.17 mV, 7 ppm | -0.27 mV, 7 ppm | -0.16 mV, 9 ppm |
 
-The figures come from the wake bench of the same CI run, whole circuit with the drawn cells extracted and the band-select logic in d_cosim on a stored code (3). The frequency is the last of the three conditions at every corner, because the amplitude pulls the frequency until the envelope's slow tail has settled. The code stayed at 3 through every run (code_held).
+The figures come from the wake bench of the same CI run, whole circuit with the drawn cells extracted and the band-select logic in d_cosim on a stored code (3). The frequency is the last of the three conditions at every corner. During the preset's hold vgb rings about the replica's level by some 60 mV, so where the hold leaves it sets the distance 20 ns after the handover, and the loop (a time constant near 30 ns) takes the rest. The code stayed at 3 through every run (code_held).
+
+The varactor's gates take their bias from vrefq, a copy of vref filtered near 30 kHz. Its charge budget:
+
+- the start pumps about 0.25 pC into the varactor gates as the swing builds, which would move the 57 pF of copy and gates by over 4 mV (about 170 ppm), so a bypass holds the copy on vref until the quiet timer opens it, and the copy then ends within 9 ppm of vref (table above);
+- a band cell switching moves vrefb, the bank's own copy, and never vrefq;
+- a vtune step moves vrefq by about 5% of the step, which relaxes over about 7 us. A vtune step that moves the carrier by 400 ppm (about 1 MHz at the output) moves vrefq by under 20 ppm of fo.
 
 ## Band search timing
 
@@ -70,74 +77,103 @@ The SAR after reset was also run on the whole circuit at transistor level, with 
 | ss_cold | 1 | 2.374 to 2.463 GHz | 14.06 us | yes |
 | ff_hot | 6 | 2.380 to 2.487 GHz | 14.06 us | yes |
 
-At tt the search command was run by hand against a tune of the same circuit, and at ss_cold and ff_hot by `make sar` itself. The search at tt took 26.5 minutes of one thread.
+At tt the search command was run by hand against a tune of the same circuit, and at ss_cold and ff_hot by `make sar` itself. The search at tt took 26.5 minutes of one thread. These runs were made on the previous circuit, before the start controller, the OTA and the bias changed, and have not been run again.
+
+## Phase noise and sensitivities
+
+The phase noise at 1 MHz is an estimate: Leeson's term from .noise and .ac, plus one modulation term for each low-frequency source that moves the tank, (3 K S)^2 / (2 fm^2), with K from steps in the pn bench's own transient and S from .noise. The figures below come from the pn bench of the CI run, whole circuit with the drawn cells extracted and the noise fixtures from the same cells.
+
+| Term, dBc/Hz at 1 MHz | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Leeson, pair and tank near fo | -118.2 | -118.1 | -118.5 |
+| amplitude loop, OTA input noise | -122.2 | -129.0 | -121.8 |
+| amplitude loop, detector (upper bound) | -100.4 | -106.4 | -101.8 |
+| reference into the loop, the bench's 1 kohm | -138.9 | -146.0 | -138.9 |
+| varactor gate resistors | -128.1 | -133.2 | -125.5 |
+| varactor bias copy vrefq | -136.5 | -141.3 | -134.0 |
+| vtune pin resistor | -129.8 | -135.2 | -126.9 |
+| core tail and pair, flicker included | -139.2 | -141.5 | -141.5 |
+| **total, pn_1mhz_dbc** | **-100.3** | **-106.1** | **-101.6** |
+
+The total misses the -108 dBc/Hz row at every corner (signoff/pending). The detector's term is a power average of .noise over 16 operating points across the core cycle, which overstates the sources at its gates (its 30 kohm resistors and its bias vbpd, whose mirror flicker dominates). The estimate leaves out the supply's noise (the bench's supply is ideal), the pair's mismatch flicker, and the mixer's, buffer's and divider's own noise, estimated under -150 dBc/Hz.
+
+| Sensitivity at fo, from steps in the pn bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Kvco at vtune 0.9 V, code 3 | 37.3 MHz/V | 22.8 MHz/V | 48.1 MHz/V |
+| vref to fo at 1 MHz, through the loop | 13.2 MHz/V | 6.6 MHz/V | 12.1 MHz/V |
+| pushing at 1 MHz (vdd to fo) | 9.2 MHz/V | 6.5 MHz/V | 11.2 MHz/V |
+| OTA input noise at 1 MHz | 27.7 nV/rtHz | 25.4 nV/rtHz | 31.9 nV/rtHz |
+| reference noise at 1 MHz that adds 1 dB to the total | 175 nV/rtHz | 181 nV/rtHz | 164 nV/rtHz |
+| supply noise at 1 MHz that adds 1 dB to the total | 251 nV/rtHz | 184 nV/rtHz | 177 nV/rtHz |
+
+`make tone` checks these sensitivities with small tones on vref, vtune and vdd at 1 to 1.7 MHz; they agree within 0.4 dB at every corner (`doc/tone.md`). The reference and supply tolerances are large only because the estimate's total is dominated by the detector; against a total of -116 dBc/Hz at tt they would be about 29 and 41 nV/rtHz.
 
 ## Figures
 
-The table is generated from the sign-off run named in its first line. Rows of the specification come first, then the project's own rows. Phase noise is an estimate from Leeson's formula with the tank loss and device noise from .noise, plus 20 log 3 for the tripling, because ngspice has no periodic noise analysis.
+The table is generated from the sign-off run named in its first line. Rows of the specification come first, then the project's own rows. Phase noise is an estimate (section above), because ngspice has no periodic noise analysis.
 
 <!-- figures: begin -->
-Generated by `python3 -m measure.datasheet` from spec/values.csv of `signoff run signoff/resco.toml` in `bash .ci/run` on a clean clone of commit 9decc7d, 2026-12-23. Do not edit by hand.
+Generated by `python3 -m measure.datasheet` from spec/values.csv of `signoff run signoff/resco.toml` in `bash .ci/run` on a clean clone of commit 0174a8a, 2026-12-24. Do not edit by hand.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Mismatch, worst | Source |
 |---|---|---|---|---|---|---|
 | output zero-crossing frequency over core frequency, typical corner | 2.997 to 3.003 | 3 |  |  |  | whole circuit, drawn cells extracted |
 | output zero-crossing frequency over core frequency | 2.997 to 3.003 | 3 | 3 | 3 |  | whole circuit, drawn cells extracted |
 | lowest output frequency of the band set, Vtune 0.2 to 1.6 V | ≤ 2.4 GHz | 2.252 | 2.16 | 2.352 |  | whole circuit, drawn cells extracted |
-| highest output frequency of the band set, Vtune 0.2 to 1.6 V | ≥ 2.4835 GHz | 2.623 | 2.511 | 2.743 |  | whole circuit, drawn cells extracted |
-| least overlap of adjacent bands at the output | ≥ 10 MHz | 53.8 | 35.35 | 74.36 |  | whole circuit, drawn cells extracted |
-| enable to steady class C, amplitude within 1 dB and gate bias within 10% of final | ≤ 400 ns | 233.3 | 42.84 | 253.1 |  | whole circuit with logic, drawn cells extracted |
-| wake-up, stretch goal (stretch) | ≤ 200 ns | 233.3 | 42.84 | 253.1 |  | whole circuit with logic, drawn cells extracted |
-| core current during start-up over its class-C value | ≥ 2 | 2.482 | 1.738 | 2.996 |  | whole circuit with logic, drawn cells extracted |
-| tripled output at 1 MHz offset, estimate | ≤ -108 dBc/Hz | -117.8 | -117.9 | -117.8 |  | estimate from .noise, drawn cells extracted |
-| tripled output at 1 MHz offset, estimate, stretch goal at typical (stretch) | ≤ -115 dBc/Hz | -117.8 |  |  |  | estimate from .noise, drawn cells extracted |
-| spur at fo in the differential output | ≤ -30 dBc | -44.04 | -34.97 | -43.79 |  | whole circuit, drawn cells extracted |
-| spur at 2fo in the differential output | ≤ -30 dBc | -62.46 | -54.97 | -62.99 |  | whole circuit, drawn cells extracted |
-| spur at fo, fixed-seed mismatch samples | ≤ -30 dBc |  |  |  | -43.19 (8 samples) | whole circuit, drawn cells extracted |
-| spur at 2fo, fixed-seed mismatch samples | ≤ -30 dBc |  |  |  | -57.99 (8 samples) | whole circuit, drawn cells extracted |
-| peak differential output swing into 200 fF per side | ≥ 250 mV | 711.8 | 331.9 | 650 |  | whole circuit, drawn cells extracted |
-| supply current in steady class C, typical | ≤ 9 mA | 5.056 |  |  |  | whole circuit, drawn cells extracted |
-| supply current with enable low, at 85 C | ≤ 2000 nA | 81.72 | 39.58 | 788.5 |  | whole circuit, drawn cells extracted |
-| gate-bias overshoot after a reference step | ≤ 20 % | 1.212 | 1.195 | 1.683 |  | whole circuit, drawn cells extracted |
+| highest output frequency of the band set, Vtune 0.2 to 1.6 V | ≥ 2.4835 GHz | 2.622 | 2.51 | 2.743 |  | whole circuit, drawn cells extracted |
+| least overlap of adjacent bands at the output | ≥ 10 MHz | 54.08 | 35.44 | 74.8 |  | whole circuit, drawn cells extracted |
+| enable to steady class C, amplitude within 1 dB and gate bias within 10% of final | ≤ 400 ns | 93.99 | 85.56 | 96.79 |  | whole circuit with logic, drawn cells extracted |
+| wake-up, stretch goal (stretch) | ≤ 200 ns | 93.99 | 85.56 | 96.79 |  | whole circuit with logic, drawn cells extracted |
+| core current during start-up over its class-C value | ≥ 2 | 2.683 | 2.194 | 2.53 |  | whole circuit with logic, drawn cells extracted |
+| tripled output at 1 MHz offset, estimate | ≤ -108 dBc/Hz | -100.3 | -106.1 | -101.6 |  | estimate from .noise, drawn cells extracted |
+| tripled output at 1 MHz offset, estimate, stretch goal at typical (stretch) | ≤ -115 dBc/Hz | -100.3 |  |  |  | estimate from .noise, drawn cells extracted |
+| spur at fo in the differential output | ≤ -30 dBc | -43.59 | -34.79 | -44.01 |  | whole circuit, drawn cells extracted |
+| spur at 2fo in the differential output | ≤ -30 dBc | -54.97 | -47.83 | -55.12 |  | whole circuit, drawn cells extracted |
+| spur at fo, fixed-seed mismatch samples | ≤ -30 dBc |  |  |  | -43.09 (8 samples) | whole circuit, drawn cells extracted |
+| spur at 2fo, fixed-seed mismatch samples | ≤ -30 dBc |  |  |  | -51.54 (8 samples) | whole circuit, drawn cells extracted |
+| peak differential output swing into 200 fF per side | ≥ 250 mV | 817.5 | 417.8 | 752 |  | whole circuit, drawn cells extracted |
+| supply current in steady class C, typical | ≤ 9 mA | 5.572 |  |  |  | whole circuit, drawn cells extracted |
+| supply current with enable low, at 85 C | ≤ 2000 nA | 102.7 | 42.28 | 982.6 |  | whole circuit, drawn cells extracted |
+| gate-bias overshoot after a reference step | ≤ 20 % | 1.138 | 0.893 | 1.81 |  | whole circuit, drawn cells extracted |
 | envelope collapses after a reference step | ≤ 0 | 0 | 0 | 0 |  | whole circuit, drawn cells extracted |
-| Verilog-A tuned frequency against transistors, worst point | ≤ 0.3 % | 0.1734 | 0.1665 | 0.1873 |  | model, fitted to the whole circuit |
+| Verilog-A tuned frequency against transistors, worst point | ≤ 0.3 % | 0.1668 | 0.165 | 0.164 |  | model, fitted to the whole circuit |
 | self-checking bench of the band-select logic around the model | ≤ 0 | 0 |  |  |  | RTL around the model |
 | outputs unknown after reset, Icarus | ≤ 0 | 0 |  |  |  | RTL around the model |
 | worst setup slack, slow and fast corners, 5% derate | ≥ 0 ns | 1.24 |  |  |  | routed layout, OpenSTA |
 | worst hold slack, slow and fast corners, 5% derate | ≥ 0 ns | 0.1102 |  |  |  | routed layout, OpenSTA |
 | routing violations after detailed routing | ≤ 0 | 0 |  |  |  | routed layout, OpenSTA |
-| conduction angle of the worse core device in steady state, drain current above 5% of its cycle peak | ≤ 180 deg | 171.4 | 168 | 172.1 |  | whole circuit with logic, drawn cells extracted |
-| largest gate to drain voltage of the core pair from enable on | ≤ 2.3 V | 1.949 | 1.639 | 2.246 |  | whole circuit with logic, drawn cells extracted |
-| largest gate to source voltage of the core pair from enable on | ≤ 2.3 V | 1.095 | 1.11 | 1.054 |  | whole circuit with logic, drawn cells extracted |
-| largest drain to source voltage of the core pair from enable on | ≤ 2.3 V | 1.9 | 1.747 | 2.088 |  | whole circuit with logic, drawn cells extracted |
-| largest gate to drain voltage of the band switches from enable on | ≤ 2.3 V | 1.678 | 1.547 | 1.866 |  | whole circuit with logic, drawn cells extracted |
-| largest gate to source voltage of the band switches from enable on | ≤ 2.3 V | 1.678 | 1.522 | 1.871 |  | whole circuit with logic, drawn cells extracted |
-| largest drain to source voltage of the band switches from enable on | ≤ 2.3 V | 1.515 | 1.324 | 1.651 |  | whole circuit with logic, drawn cells extracted |
-| largest gate to drain voltage of the mixer LO pair from enable on | ≤ 2.3 V | 1.032 | 0.8659 | 1.06 |  | whole circuit with logic, drawn cells extracted |
-| largest gate to source voltage of the mixer LO pair from enable on | ≤ 2.3 V | 1.036 | 1.044 | 1.022 |  | whole circuit with logic, drawn cells extracted |
-| largest drain to source voltage of the mixer LO pair from enable on | ≤ 2.3 V | 0.9916 | 1.006 | 0.9726 |  | whole circuit with logic, drawn cells extracted |
-| largest gate to drain voltage of the buffer pair from enable on | ≤ 2.3 V | 0.5827 | 0.4084 | 0.7339 |  | whole circuit with logic, drawn cells extracted |
-| largest gate to source voltage of the buffer pair from enable on | ≤ 2.3 V | 1.026 | 1.035 | 1.015 |  | whole circuit with logic, drawn cells extracted |
-| largest drain to source voltage of the buffer pair from enable on | ≤ 2.3 V | 1.291 | 1.224 | 1.342 |  | whole circuit with logic, drawn cells extracted |
-| largest varactor gate to well voltage from enable on | ≤ 2.3 V | 0.9274 | 0.7849 | 1.01 |  | whole circuit with logic, drawn cells extracted |
-| largest gate to drain voltage of the core pair in steady class C, worse band edge | ≤ 1.95 V | 1.419 | 1.087 | 1.779 |  | whole circuit, drawn cells extracted |
-| largest gate to source voltage of the core pair in steady class C, worse band edge | ≤ 1.95 V | 0.8992 | 0.951 | 0.8525 |  | whole circuit, drawn cells extracted |
-| largest drain to source voltage of the core pair in steady class C, worse band edge | ≤ 2.3 V | 1.728 | 1.526 | 1.943 |  | whole circuit, drawn cells extracted |
-| largest gate to drain voltage of the band switches in steady class C, worse band edge | ≤ 1.95 V | 1.673 | 1.506 | 1.852 |  | whole circuit, drawn cells extracted |
-| largest gate to source voltage of the band switches in steady class C, worse band edge | ≤ 1.95 V | 1.673 | 1.506 | 1.852 |  | whole circuit, drawn cells extracted |
-| largest drain to source voltage of the band switches in steady class C, worse band edge | ≤ 2.3 V | 0.7834 | 0.6721 | 0.9016 |  | whole circuit, drawn cells extracted |
-| largest gate to drain voltage of the mixer LO pair in steady class C, worse band edge | ≤ 1.95 V | 0.5887 | 0.4993 | 0.6329 |  | whole circuit, drawn cells extracted |
-| largest gate to source voltage of the mixer LO pair in steady class C, worse band edge | ≤ 1.95 V | 1.019 | 1.043 | 0.9849 |  | whole circuit, drawn cells extracted |
-| largest drain to source voltage of the mixer LO pair in steady class C, worse band edge | ≤ 2.3 V | 1.034 | 0.9864 | 1.009 |  | whole circuit, drawn cells extracted |
-| largest gate to drain voltage of the buffer pair in steady class C, worse band edge | ≤ 1.95 V | 0.5837 | 0.3551 | 0.6559 |  | whole circuit, drawn cells extracted |
-| largest gate to source voltage of the buffer pair in steady class C, worse band edge | ≤ 1.95 V | 1.026 | 1.029 | 1.002 |  | whole circuit, drawn cells extracted |
-| largest drain to source voltage of the buffer pair in steady class C, worse band edge | ≤ 2.3 V | 1.293 | 1.196 | 1.299 |  | whole circuit, drawn cells extracted |
-| largest varactor gate to well voltage in steady class C, worse band edge | ≤ 1.95 V | 0.5175 | 0.4237 | 0.5781 |  | whole circuit, drawn cells extracted |
+| conduction angle of the worse core device in steady state, drain current above 5% of its cycle peak | ≤ 180 deg | 171.6 | 168.8 | 172.2 |  | whole circuit with logic, drawn cells extracted |
+| largest gate to drain voltage of the core pair from enable on | ≤ 2.3 V | 1.88 | 1.487 | 2.251 |  | whole circuit with logic, drawn cells extracted |
+| largest gate to source voltage of the core pair from enable on | ≤ 2.3 V | 1.093 | 1.158 | 1.024 |  | whole circuit with logic, drawn cells extracted |
+| largest drain to source voltage of the core pair from enable on | ≤ 2.3 V | 1.867 | 1.642 | 2.127 |  | whole circuit with logic, drawn cells extracted |
+| largest gate to drain voltage of the band switches from enable on | ≤ 2.3 V | 1.678 | 1.542 | 1.869 |  | whole circuit with logic, drawn cells extracted |
+| largest gate to source voltage of the band switches from enable on | ≤ 2.3 V | 1.678 | 1.54 | 1.871 |  | whole circuit with logic, drawn cells extracted |
+| largest drain to source voltage of the band switches from enable on | ≤ 2.3 V | 1.477 | 1.329 | 1.598 |  | whole circuit with logic, drawn cells extracted |
+| largest gate to drain voltage of the mixer LO pair from enable on | ≤ 2.3 V | 0.9876 | 0.8841 | 1.077 |  | whole circuit with logic, drawn cells extracted |
+| largest gate to source voltage of the mixer LO pair from enable on | ≤ 2.3 V | 1.043 | 1.064 | 1.019 |  | whole circuit with logic, drawn cells extracted |
+| largest drain to source voltage of the mixer LO pair from enable on | ≤ 2.3 V | 1.03 | 1.046 | 1.008 |  | whole circuit with logic, drawn cells extracted |
+| largest gate to drain voltage of the buffer pair from enable on | ≤ 2.3 V | 0.641 | 0.5057 | 0.7775 |  | whole circuit with logic, drawn cells extracted |
+| largest gate to source voltage of the buffer pair from enable on | ≤ 2.3 V | 1.046 | 1.064 | 1.032 |  | whole circuit with logic, drawn cells extracted |
+| largest drain to source voltage of the buffer pair from enable on | ≤ 2.3 V | 1.356 | 1.309 | 1.394 |  | whole circuit with logic, drawn cells extracted |
+| largest varactor gate to well voltage from enable on | ≤ 2.3 V | 0.8929 | 0.7943 | 0.9613 |  | whole circuit with logic, drawn cells extracted |
+| largest gate to drain voltage of the core pair in steady class C, worse band edge | ≤ 1.95 V | 1.417 | 1.082 | 1.777 |  | whole circuit, drawn cells extracted |
+| largest gate to source voltage of the core pair in steady class C, worse band edge | ≤ 1.95 V | 0.8983 | 0.9482 | 0.8519 |  | whole circuit, drawn cells extracted |
+| largest drain to source voltage of the core pair in steady class C, worse band edge | ≤ 2.3 V | 1.729 | 1.526 | 1.944 |  | whole circuit, drawn cells extracted |
+| largest gate to drain voltage of the band switches in steady class C, worse band edge | ≤ 1.95 V | 1.699 | 1.514 | 1.868 |  | whole circuit, drawn cells extracted |
+| largest gate to source voltage of the band switches in steady class C, worse band edge | ≤ 1.95 V | 1.699 | 1.514 | 1.868 |  | whole circuit, drawn cells extracted |
+| largest drain to source voltage of the band switches in steady class C, worse band edge | ≤ 2.3 V | 0.7771 | 0.6614 | 0.8969 |  | whole circuit, drawn cells extracted |
+| largest gate to drain voltage of the mixer LO pair in steady class C, worse band edge | ≤ 1.95 V | 0.6005 | 0.5079 | 0.6478 |  | whole circuit, drawn cells extracted |
+| largest gate to source voltage of the mixer LO pair in steady class C, worse band edge | ≤ 1.95 V | 1.034 | 1.059 | 0.9973 |  | whole circuit, drawn cells extracted |
+| largest drain to source voltage of the mixer LO pair in steady class C, worse band edge | ≤ 2.3 V | 1.072 | 1.022 | 1.041 |  | whole circuit, drawn cells extracted |
+| largest gate to drain voltage of the buffer pair in steady class C, worse band edge | ≤ 1.95 V | 0.6727 | 0.4273 | 0.7378 |  | whole circuit, drawn cells extracted |
+| largest gate to source voltage of the buffer pair in steady class C, worse band edge | ≤ 1.95 V | 1.053 | 1.055 | 1.028 |  | whole circuit, drawn cells extracted |
+| largest drain to source voltage of the buffer pair in steady class C, worse band edge | ≤ 2.3 V | 1.37 | 1.268 | 1.368 |  | whole circuit, drawn cells extracted |
+| largest varactor gate to well voltage in steady class C, worse band edge | ≤ 1.95 V | 0.524 | 0.4335 | 0.5661 |  | whole circuit, drawn cells extracted |
 | input over output frequency of resco_divider, 700 and 930 MHz at 0.7 and 1.0 V peak differential | 7.99 to 8.01 | 8 | 8 | 8 |  | divider schematic |
 | changes of the band code during a wake on a stored code, logic in d_cosim | ≤ 0 | 0 | 0 | 0 |  | whole circuit with logic, drawn cells extracted |
-| lowest output frequency of the fitted model's band set, vtune 0.2 to 1.6 V | ≤ 2.4 GHz | 2.247 | 2.155 | 2.346 |  | model, fitted to the whole circuit |
-| highest output frequency of the fitted model's band set, vtune 0.2 to 1.6 V | ≥ 2.4835 GHz | 2.624 | 2.511 | 2.744 |  | model, fitted to the whole circuit |
-| least overlap of adjacent bands of the fitted model's band set | ≥ 10 MHz | 53.09 | 34.31 | 72.74 |  | model, fitted to the whole circuit |
+| lowest output frequency of the fitted model's band set, vtune 0.2 to 1.6 V | ≤ 2.4 GHz | 2.246 | 2.154 | 2.345 |  | model, fitted to the whole circuit |
+| highest output frequency of the fitted model's band set, vtune 0.2 to 1.6 V | ≥ 2.4835 GHz | 2.623 | 2.51 | 2.744 |  | model, fitted to the whole circuit |
+| least overlap of adjacent bands of the fitted model's band set | ≥ 10 MHz | 52.38 | 33.83 | 72.31 |  | model, fitted to the whole circuit |
 <!-- figures: end -->
 
 ## Curves
@@ -152,7 +188,7 @@ The tuning curves are model figures: the compiled Verilog-A model swept with the
 
 ![Output spectrum at tt, 2.400 GHz edge](lo_spectrum.png)
 
-The wake-up, waveform and spectrum plots come from the wake and lo benches at tt, whole circuit with the drawn cells extracted (`make plots`). They were made before the divider and the logic joined the whole circuit, which moved wake_ns at tt from 235 to 233 ns.
+The wake-up, waveform and spectrum plots come from the wake and lo benches at tt, whole circuit with the drawn cells extracted (`make plots` on commit 0174a8a, the circuit of the CI run).
 
 ![The drawn core](core_layout.png)
 

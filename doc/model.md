@@ -45,19 +45,19 @@ Two states turn on the unit circle at 2 pi f0/16, held there by a radial term, a
 | l_tank | differential tank inductance | design | 10 nH |
 | c_couple | coupling cap, each side | design | 7.3 pF |
 | var_mid | varactor at the middle of its transition, each side | design | 0.93 pF |
-| c_fixed | everything that does not tune, differential | fitted, tuning | 3.081 pF |
-| c_bit0, c_bit1, c_bit2 | bank step of each bit, differential | fitted, tuning | 0.1234, 0.2555, 0.5033 pF |
-| var_span | varactor swing, each side | fitted, tuning | 0.888 pF |
-| var_centre, var_width | centre and width of the C-V transition in vtune | fitted, tuning | 0.671 V, 0.389 V |
+| c_fixed | everything that does not tune, differential | fitted, tuning | 3.083 pF |
+| c_bit0, c_bit1, c_bit2 | bank step of each bit, differential | fitted, tuning | 0.1228, 0.2574, 0.5045 pF |
+| var_span | varactor swing, each side | fitted, tuning | 0.885 pF |
+| var_centre, var_width | centre and width of the C-V transition in vtune | fitted, tuning | 0.640 V, 0.365 V |
 | env_kick | envelope left by the enable kick | design | 20 mV |
 | handover | fraction of env_final at the handover | design | 0.9 |
-| start_delay | enable to the start of growth | fitted, wake-up | 6.94 ns |
-| tau_grow | class AB growth | fitted, wake-up | 0.885 ns |
-| env_final | settled envelope | fitted, wake-up | 0.898 V |
-| env_ab | level the class AB core heads for | fitted, wake-up | 1.707 V |
-| tau_loop | class C settling after the handover | fitted, wake-up | 18.4 ns |
-| vgb_sleep, vgb_ab, vgb_final | gate bias in sleep, at the handover and settled | fitted, wake-up | 0.900, 1.331, 1.088 V |
-| tau_vgb | gate-bias preset | fitted, wake-up | 6.48 ns |
+| start_delay | enable to the start of growth | fitted, wake-up | 6.34 ns |
+| tau_grow | class AB growth | fitted, wake-up | 0.749 ns |
+| env_final | settled envelope | fitted, wake-up | 0.873 V |
+| env_ab | level the class AB core heads for | fitted, wake-up | 1.735 V |
+| tau_loop | class C settling after the handover | fitted, wake-up | 19.2 ns |
+| vgb_sleep, vgb_ab, vgb_final | gate bias in sleep, at the handover and settled | fitted, wake-up | 0.900, 1.326, 1.060 V |
+| tau_vgb | gate-bias preset | fitted, wake-up | 2.54 ns |
 | tau_off | decay with enable low | design | 0.5 ns |
 | div_on, div_env, div_sharp | divider on, envelope it needs, edge sharpness | design | 1, 0.2 V, 10 |
 
@@ -65,14 +65,14 @@ The tt column is the card `model/cards/resco_tt.model`.
 
 ## Fitting
 
-The model bench (`python3 -m measure.model`, bench `model` in `signoff/resco.toml`) runs the whole circuit through `benches/harness.sp` and `resco_top`, so the core oscillates in closed loop at its own amplitude with every real load on the tank. It uses the drawn cells' extractions and the other cells' schematics, as every whole-circuit bench does. There is one transient a code at a 5 ps step. Enable rises at 10 ns, the first frequency is taken from 70 to 110 ns, and vtune then steps every 70 ns. Each window is the last 30 ns of its step, which leaves 40 ns for the varactor gates' 35 ns tail after a vtune step. The frequency is counted by zero crossings of ta - tb and multiplied by three.
+The model bench (`python3 -m measure.model`, bench `model` in `signoff/resco.toml`) runs the whole circuit through `benches/harness.sp` and `resco_top`, so the core oscillates in closed loop at its own amplitude with every real load on the tank. It uses the drawn cells' extractions and the other cells' schematics, as every whole-circuit bench does. Each run holds one vtune at a 10 ps maximum step, starts from an operating point on its first code and then only turns bank bits on, because after the quiet timer a vtune step moves the varactors' bias copy for microseconds and a cell turned off keeps its switch near vlo (`doc/failures.md`). Enable rises at 10 ns, the first code ends 200 ns after enable and each later one 130 ns after its step (200 ns where bit 2 turns on), with the frequency taken over the last 40 ns. Two runs go side by side. The frequency is counted by zero crossings of ta - tb and multiplied by three.
 
-| Use | Codes | vtune (V) |
-|---|---|---|
-| fitted | 0, 1, 2, 4 | 0.2, 0.55, 0.9, 1.25, 1.6 |
-| compared | 3, 6 | 0.375, 0.725, 1.075, 1.425 |
+| Use | vtune (V) and the codes of its run |
+|---|---|
+| fitted | 0.2: 0, 4; 0.55: 0, 1; 0.9: 0, 2; 1.25: 0; 1.6: 0, 4 |
+| compared | 0.375: 2, 6; 1.075: 1, 3 |
 
-- The tuning parameters are fitted by least squares (Levenberg-Marquardt in numpy) on the relative frequency error at the 20 fitted points. Codes 1, 2 and 4 show each bit alone.
+- The tuning parameters are fitted by least squares (Levenberg-Marquardt in numpy) on the relative frequency error at the nine fitted points. Codes 1, 2 and 4 show each bit alone, and every compared vtune lies halfway between two fitted ones.
 - The envelope parameters are fitted to the wake-up at the start of each fitted run, and the four results are averaged. The growth comes from the envelope peaks between 3% and 60% of final, start_delay from where that growth extrapolates back to env_kick, vgb_ab from vgb at the handover, and tau_vgb from the time vgb takes to cover 63% of its preset swing. env_ab and tau_loop come from a grid search of the model's own envelope against the peaks up to 110 ns.
 - env_final and vgb_final are the means over the last 50 ns of each run, because the amplitude loop is still pulling them in at 110 ns.
 
@@ -86,19 +86,19 @@ The bench then writes the card, sweeps the compiled model in ngspice over vtune 
 
 ## Results
 
-Each row is one run of `signoff sim signoff/resco.toml model --corner C --samples 0`. The errors compare the compiled model with the transistors (drawn cells extracted, the rest schematic). The band set comes from the model alone. The transistor band set is the tune bench's, from the CI run of commit 9decc7d (divider included), and the model figures of that run are in `doc/datasheet.md`.
+Each row is the model bench of the CI run of commit 0174a8a (`signoff run signoff/resco.toml`), the same run as the datasheet's. The errors compare the compiled model with the transistors (drawn cells extracted, the rest schematic). The band set comes from the model alone; the transistor band set is the tune bench's of that run. CPU time is that of the bench's job in the run, with two of its ngspice runs side by side.
 
-| Corner | freq_error_pct | fit_error_pct | Model band set | Transistor band set (tune) | CPU time |
+| Corner | freq_error_pct | fit_error_pct | Model band set | Transistor band set (tune) | Job time |
 |---|---|---|---|---|---|
-| tt | 0.173 | 0.058 | 2.247 to 2.624 GHz, overlap 53.1 MHz | 2.252 to 2.623 GHz, overlap 53.8 MHz | 11.1 min |
-| ss_cold | 0.167 | 0.017 | 2.155 to 2.511 GHz, overlap 34.3 MHz | 2.160 to 2.511 GHz, overlap 35.3 MHz | 10.5 min |
-| ff_hot | 0.187 | 0.074 | 2.346 to 2.744 GHz, overlap 72.7 MHz | 2.352 to 2.743 GHz, overlap 74.4 MHz | 10.1 min |
+| tt | 0.167 | 0.042 | 2.246 to 2.623 GHz, overlap 52.4 MHz | 2.252 to 2.622 GHz, overlap 54.1 MHz | 6.4 min |
+| ss_cold | 0.165 | 0.013 | 2.154 to 2.510 GHz, overlap 33.8 MHz | 2.160 to 2.510 GHz, overlap 35.4 MHz | |
+| ff_hot | 0.164 | 0.070 | 2.345 to 2.744 GHz, overlap 72.3 MHz | 2.352 to 2.743 GHz, overlap 74.8 MHz | |
 
-At every corner the compared codes run faster on the transistors than in the model, at every vtune, by 0.10% to 0.19%. The bit steps themselves hold within 0.6% across vtune at codes 1, 2 and 4, so the bank is not exactly additive when two bits are on together. The residual at the fitted points (0.02% to 0.07%) follows vtune smoothly and is the tanh's misfit of the C-V transition.
+The earlier bench, with vtune staircases, found the compared codes faster on the transistors than in the model by 0.10% to 0.19%; the present errors are of the same size. Code 7, which no run compares, misses by 0.22 to 0.26% at tt (a run outside CI). The bit steps themselves hold within 0.6% across vtune at codes 1, 2 and 4, so the bank is not exactly additive when two bits are on together. The residual at the fitted points (0.02% to 0.07%) follows vtune smoothly and is the tanh's misfit of the C-V transition.
 
 ## Limits of the model
 
-- freq is the settled tuned frequency. It carries no frequency settling after enable, which on the transistors takes 235 ns at tt to come within 100 ppm, and no pulling by the amplitude.
+- freq is the settled tuned frequency. It carries no frequency settling after enable, which on the transistors takes 94 ns at tt to come within 100 ppm, and no pulling by the amplitude.
 - One loop time constant is fitted for the fall after the overshoot. The transistors also have a slow tail, in which vgb is still moving 300 ns after the handover.
 - handover and env_kick are design values, not fitted.
 
@@ -110,4 +110,4 @@ At every corner the compared codes run faster on the transistors than in the mod
 
 ## Planted fault
 
-`tests/faults/varactor_coupling_quarter.patch` draws each side's coupling caps as one MIM instead of four, a quarter of the area, and changes the schematic to match, so LVS still passes. The varactor's swing through the coupling caps falls, each band narrows, and the overlap of adjacent bands shrinks. The [[fault]] entry expects model_tuning_overlap to fail. With the patch, the model bench gives an overlap of 13.5 MHz at tt and 6.0 MHz at ss_cold (model), against 53.1 and 34.3 MHz without it, so the row fails at ss_cold and still holds at tt. The model's agreement stays within 0.15% with the patch, which shows that the fit follows the narrower bands.
+`tests/faults/varactor_coupling_quarter.patch` draws each side's coupling caps as one MIM instead of four, a quarter of the area, and changes the schematic to match, so LVS still passes. The varactor's swing through the coupling caps falls, each band narrows, and the overlap of adjacent bands shrinks. The [[fault]] entry expects model_tuning_overlap to fail. With the patch, the earlier model bench gave an overlap of 13.5 MHz at tt and 6.0 MHz at ss_cold (model), against 53.1 and 34.3 MHz without it, so the row fails at ss_cold and still holds at tt; the CI run of 0174a8a catches the fault with the present bench. The model's agreement stays within 0.15% with the patch, which shows that the fit follows the narrower bands.

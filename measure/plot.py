@@ -56,8 +56,9 @@ def plot_lo(data, folder):
 def plot_wake(data, folder):
     time, enable = data["time"], wake.enable_time(data["time"], data["en"])
     peak_times, peaks = envelope(time, data["cored"], "cored")
-    centres, means = sliding_frequency(*clip(time, data["outd"], enable, time[-1]), wake.OUTPUT_CYCLES, "outd")
-    final = np.mean(means[centres >= time[-1] - wake.FINAL])
+    end = wake.vtune_step(time, data["vtune"], enable)  # the run ends in a vtune step for Kvco
+    centres, means = sliding_frequency(*clip(time, data["outd"], enable, end), wake.OUTPUT_CYCLES, "outd")
+    final = np.mean(means[centres >= end - wake.FINAL])
     shown = time <= enable + 600e-9
 
     figure, axes = plt.subplots(3, 1, figsize=(6, 5.4), dpi=100, sharex=True)

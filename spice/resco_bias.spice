@@ -33,7 +33,7 @@ xmpc pb enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * current is up within a few ns of enable, while it still holds its current down to 0.3 V.
 xmsp nsp pb vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 nf=4 ad=2.465 as=3.6975 pd=18.16 ps=27.24   $ 85 uA, 5.6 mA in the start tail
 xmss nstart startb nsp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cut by the handover latch, on the drain side to keep the mirror exact
-xmsd nstart nstart vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ one 5 um finger of the start tail's 60
+xmsd nstart nstart vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ one 5 um finger of the start tail's 66
 xmsc nstart startb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ turns the start tail off within 0.5 ns of the handover
 xmsn nstart enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds nstart in sleep
 

@@ -112,7 +112,7 @@ xmh4p pre preb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmh4n pre preb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * QUIET TIMER
-* About 200 ns after the handover quiet rises and the varactor's bias copy leaves its bypass.
+* About 250 ns after the handover quiet rises and the varactor's bias copy leaves its bypass.
 * start holds the ramp at ground in sleep and through the start, so en clears quiet.
 xmtq qramp pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ about 2 uA
 xmtr qramp start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -8,7 +8,7 @@ xm4 vgb nx vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=1
 xm5 ns nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ 40 uA, a loop time constant near 30 ns with the compensation
 
 * COMPENSATION
-xcc vgb vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42   $ 3.5 pF, with the gate networks a 3 MHz crossover
+xcc vgb vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42   $ 3.5 pF, the loop's dominant pole
 
 * SLEEP HOLD
 * vgb waits at vref in sleep, below every start level, so the preset pulls it up. At vdd

@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 DRAWN := resco_detector resco_varactor resco_bandbank resco_core resco_ota resco_handover
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup test pytest signoff signoff-cells sim plots layout extracted crossings clean
+.PHONY: setup test pytest signoff signoff-cells sim plots layout extracted crossings bands clean
 
 setup: $(VENV)/.installed
 
@@ -61,6 +61,11 @@ crossings: setup extracted
 	signoff sim crossings/resco_crossings.toml wake step lo --samples 0 --out build/crossings/benches || status=1; \
 	signoff sim crossings/resco_crossings.toml tune --corner ss_passives_low,ff_passives_high --samples 0 --out build/crossings/tune || status=1; \
 	exit $$status
+
+# the wake bench on every band code at vtune 0.2, 0.9 and 1.6 V at the three corners, outside CI
+# (78 runs, about 7 CPU hours)
+bands: setup extracted
+	signoff sim crossings/resco_bands.toml wake --corner tt,ss_cold,ff_hot --samples 0 --out build/bands
 
 # one bench at one corner, no mismatch samples
 sim: setup extracted

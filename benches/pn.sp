@@ -26,7 +26,7 @@ vrff vrpf 0 0.9
 rrff vrpf vref_f 1k
 vtnf vtpf 0 {vtune_set}
 rtnf vtpf vtune_f 1k
-xbiasf vddf iref_f vref_f vddf 0 enb_f enn_f vddf nbias_f pb_f nstart_f nbuf_f vbpd_f vrefq_f vrefb_f vlo_f vddf 0 resco_bias
+xbiasf vddf iref_f vref_f band0 band1 band2 vddf 0 enb_f enn_f vddf nbias_f pb_f nstart_f nbuf_f vbpd_f vrefq_f vrefb_f vlo_f vddf 0 resco_bias
 
 * TANK FIXTURE
 * The cells of resco_top around the tank with the pair held off (vgb at 0 V) and no loop, so

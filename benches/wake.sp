@@ -1,7 +1,8 @@
 wake: enable to steady class C, start-up current, conduction angle and stress
 .include harness.sp
 
-.param vtune_set=0.9 band0_set=0 band1_set=0 band2_set=0
+.param vtune_set=0.9 band0_set=0 band1_set=0 band2_set=0 stored_code=3
+.csparam stored_code={stored_code}
 
 * STIMULUS
 ven enp 0 pwl(0 0 50n 0 50.2n {vdd})
@@ -11,8 +12,8 @@ vrf vrp 0 0.9
 
 * BAND-SELECT LOGIC
 * The logic runs in Icarus through d_cosim, compiled into the run folder at the start of the
-* control block. Its wrapper starts it on code 3, stored by an earlier wake, with no reset, so
-* no SAR runs. This wake's count ends after the run.
+* control block. Its wrapper starts it on stored_code, left by an earlier wake, with no reset,
+* so no SAR runs. This wake's count ends after the run.
 vclk clkp 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n 31.25n)
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 aadc [clkp en fdiv] [clk_d en_d div_d] to_logic
@@ -39,7 +40,7 @@ ers2 rs2 0 xdut.tail 0 1
 xrm2 rd2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=32 pd=212 ps=238
 
 .control
-shell iverilog -g2012 -o wake_logic.vvp $ROOT/benches/wake_logic.sv $ROOT/rtl/resco_band_search.sv
+shell iverilog -g2012 -Pwake_logic.STORED=$&stored_code -o wake_logic.vvp $ROOT/benches/wake_logic.sv $ROOT/rtl/resco_band_search.sv
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

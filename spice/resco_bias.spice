@@ -1,4 +1,4 @@
-.subckt resco_bias en iref vref quiet quietb enb enn startb nbias pb nstart nbuf vbpd vrefq vrefb vlo vdd vss
+.subckt resco_bias en iref vref band0 band1 band2 quiet quietb enb enn startb nbias pb nstart nbuf vbpd vrefq vrefb vlo vdd vss
 
 * ENABLE BUFFER
 xmi1p enn en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ first stage, light load
@@ -21,7 +21,7 @@ xmcn nbias enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * short of their working points at every corner, so that the diodes finish without overshoot.
 xkn nbias enb sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6   $ 0.12 pF against about 0.3 pF
 xkp enn pb sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF against about 0.25 pF
-xks nstart enb sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2   $ 0.25 pF against about 0.85 pF
+xks nstart enb sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2   $ 0.3 pF against about 0.85 pF, more raises the start peak at ff_hot
 
 * PMOS MIRROR
 xmpn pb nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16   $ 100 uA, so pb settles within a few ns of enable at ss and 1.62 V
@@ -31,11 +31,34 @@ xmpc pb enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * START DIODE
 * The start tail has l=0.3, as this diode has, so its gate holds under 1 pF and the start
 * current is up within a few ns of enable, while it still holds its current down to 0.3 V.
-xmsp nsp pb vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.5 nf=4 ad=2.465 as=3.6975 pd=18.16 ps=27.24   $ 85 uA, 5.6 mA in the start tail
+xmsp nsp pb vdd vdd sky130_fd_pr__pfet_01v8 w=15.3 l=0.5 nf=4 ad=2.2185 as=3.32775 pd=16.46 ps=24.69   $ 84 uA at tt on code 0, 5.5 mA in the start tail
 xmss nstart startb nsp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cut by the handover latch, on the drain side to keep the mirror exact
 xmsd nstart nstart vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ one 5 um finger of the start tail's 66
 xmsc nstart startb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ turns the start tail off within 0.5 ns of the handover
 xmsn nstart enn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds nstart in sleep
+
+* START CURRENT BY BAND
+* The class-C current grows by about 3% of code 3's for each step of the band code, because
+* the tank's loss grows with its capacitance, while the start tail's current is set here. Each
+* set bit adds its weight of 2.6 uA units to the diode, so the start keeps its ratio to class C
+* on every band, and code 3 keeps the 92 uA (tt) that the start was sized on. The units are
+* 1 um long because narrow copies of pb at l=0.5 carry up to twice their share of width.
+xmb0p band0b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmb0n band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb1p band1b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmb1n band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmb2p band2b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmb2n band2b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsg0 nsb0 band0b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ supply side, where the gate has the whole supply
+xmsb0 nsp pb nsb0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ one unit
+xmsg1 nsb1 band1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsb1a nsp pb nsb1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsb1b nsp pb nsb1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsg2 nsb2 band2b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsb2a nsp pb nsb2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsb2b nsp pb nsb2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsb2c nsp pb nsb2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsb2d nsp pb nsb2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * OUTPUT-PATH MASTER
 * The buffer's tail and the mixer's sink, 135 units between them, hang on a master of their

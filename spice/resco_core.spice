@@ -24,9 +24,9 @@ xmt ts startb vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=9.6 pd
 xct tail vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ 2.9 pF
 
 * START TAIL
-* 66 copies of the 100 uA start diode in resco_bias give about 6.3 mA. At ss and 1.62 V the
-* tail node is still low in the first ns of the start, so this much is needed there to keep
-* the start current above twice the class-C current. The latch turns it off at its gate, in resco_bias,
+* 66 copies of the start diode in resco_bias give 5.5 mA on code 0 to 6.8 mA on code 7 at
+* tt. At ss and 1.62 V the tail node is still low in the first ns of the start, so this much
+* is needed there to keep the start current above twice the class-C current. The latch turns it off at its gate, in resco_bias,
 * because a source switch would take some 50 mV of its gate drive.
 xmts tail nstart vss vss sky130_fd_pr__nfet_01v8 w=330 l=0.3 nf=66 ad=47.85 as=50.75 pd=348.7 ps=368.8   $ 5 um fingers as the diode
 

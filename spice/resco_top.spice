@@ -1,7 +1,7 @@
 .subckt resco_top vdd vss en vtune band0 band1 band2 vref iref outp outn fdiv
 
 * BIAS AND ENABLE
-xbias en iref vref quiet quietb enb enn startb nbias pb nstart nbuf vbpd vrefq vrefb vlo vdd vss resco_bias
+xbias en iref vref band0 band1 band2 quiet quietb enb enn startb nbias pb nstart nbuf vbpd vrefq vrefb vlo vdd vss resco_bias
 
 * 810 MHZ TANK AND CORE
 xlo ta tb vdd resco_ind_lo

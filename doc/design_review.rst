@@ -309,3 +309,9 @@ where a row says so.
      - past the aim
      - The tone bench is a make target whose record checks the step-derived sensitivities.
      - `make tone`, doc/tone.md: agreement within 0.4 dB at every corner.
+   * - R33
+     - model_agreement covers four compared points; the model's band set sits up to 0.3%
+       below the transistors' at code 7 and vtune 0.2 V.
+     - documentation
+     - README and datasheet say so.
+     - CI model bench, band-set rows.

@@ -69,7 +69,7 @@ The datasheet, `doc/datasheet.md`, holds every figure of the specification at ea
 | output swing, lower band edge | 250 mV or more | 817 mV | 418 mV | 752 mV | met |
 | supply current (tt) and sleep current at 85 C | 9 mA, 2000 nA or less | 5.57 mA, 103 nA | 42 nA | 983 nA | met |
 | loop overshoot after a vref step, squegging | 20% or less, none | 1.1%, 0 | 0.9%, 0 | 1.8%, 0 | met |
-| Verilog-A model against transistors, worst point (model_agreement) | 0.3% or less | 0.167% | 0.165% | 0.164% | met |
+| Verilog-A model against transistors, at four compared points (codes 1, 2, 3 and 6) (model_agreement) | 0.3% or less | 0.167% | 0.165% | 0.164% | met |
 | logic bench failures, unknown outputs after reset (RTL) | 0 | 0, 0 | | | met |
 | flow: setup and hold slack at slow and fast with 5% derate, routing violations | 0 or more, 0 | 1.24 ns, 0.110 ns, 0 | | | met |
 | own rows: conduction angle, start and steady stress, divider ratio, code held, model band set | see the datasheet | met | met | met | met |

@@ -62,10 +62,10 @@ crossings: setup extracted
 	signoff sim crossings/resco_crossings.toml tune --corner ss_passives_low,ff_passives_high --samples 0 --out build/crossings/tune || status=1; \
 	exit $$status
 
-# the wake bench on every band code at vtune 0.2, 0.9 and 1.6 V at the three corners, outside CI
-# (78 runs, about 7 CPU hours)
+# the wake bench on every band code at the points of crossings/resco_bands.toml, outside CI
+# (51 runs, about 14 CPU hours)
 bands: setup extracted
-	signoff sim crossings/resco_bands.toml wake --corner tt,ss_cold,ff_hot --samples 0 --out build/bands
+	signoff sim crossings/resco_bands.toml wake --samples 0 --out build/bands
 
 # one bench at one corner, no mismatch samples
 sim: setup extracted

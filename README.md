@@ -14,7 +14,7 @@ In sleep, en is low. The iref switch in resco_bias is open, every mirror gate is
 
 When en rises, a 75 fF kick puts about 20 mV across the tank and the core starts in class AB. resco_handover runs the start:
 
-- A start tail of 66 mirror units carries about 2.5 times the class-C current while the resistive class-C tail is switched off. Its diode and every other PMOS source hang on pb, whose master runs at 100 uA so that they are at their currents within a few ns of enable at every corner.
+- A start tail of 66 mirror units carries two to three times the class-C current while the resistive class-C tail is switched off. The class-C current grows by about 3% of code 3's with each step of the band code, so the start diode takes 84 uA (tt) plus 2.6 uA for each step, from units that the band pins switch, and the ratio holds on every band. The diode and every other PMOS source hang on pb, whose master runs at 100 uA so that they are at their currents within a few ns of enable at every corner.
 - A comparator against a diode-connected replica of one pair finger presets vgb. The replica carries 90 uA through the start (a start level above class C), 60 uA once vdet has made about two thirds of its rise (the class-C level), and 25 uA after the preset (the floor). At 60 uA it lies within about 15 mV of the class-C gate bias at tt, ss_cold and ff_hot. The comparator's pull-down waits until the replica has come up.
 - At the same threshold a second pair takes three quarters of the start diode's current, so the last part of the rise is slower and the envelope overshoots less.
 - A handover comparator trips when vdet first reaches vref. A PMOS against a mirror sink squares its output, so the latch trips at the comparator's balance point. The latch cuts the start tail at its gate and joins the 200 ohm class-C tail.
@@ -83,7 +83,7 @@ Every row of the specification is met at the three CI corners except phase_noise
 | vdd, vss | supply | 1.62 to 1.98 V | one supply |
 | en | input | CMOS | high runs, low cuts every current; its rising edge kicks the tank and starts the handover |
 | vtune | input | 0.2 to 1.6 V | varactor wells |
-| band0 to band2 | input | CMOS, static | band code, binary; each set bit adds capacitance, so code 0 is the highest band |
+| band0 to band2 | input | CMOS, static | band code, binary; each set bit adds capacitance and start current, so code 0 is the highest band |
 | vref | input | 0.9 V | amplitude reference, and through a 1 kohm, 2 pF filter the bias of the varactor gates and the off band switches, so it must stay up through sleep; its noise reaches the frequency at about 30 MHz/V |
 | iref | input | 20 uA into the pin | bias reference, may stay connected in sleep; an enable-gated switch in resco_bias opens it |
 | outp, outn | output | vdd +- 0.45 V | tripled carrier into 200 fF a side |
@@ -101,7 +101,7 @@ Every row of the specification is met at the three CI corners except phase_noise
 | resco_handover | the start controller: class-C replica with its three current levels, preset comparator with its replica-ready gate, one-switch pull-up, pull-down and floor pull-up, fire pair and start-tail cut on the firing threshold, handover comparator with its full-swing stage, latch, preset hold and quiet timer |
 | resco_mixer | LO pair on ta and tb, common-gate RF device AC-coupled from the tail with its own current sink and gate-bias replica, trim MIM at mp and mn |
 | resco_buffer | differential pair from mp and mn, 1.5 mA mirrored tail, trim MIM at outp and outn |
-| resco_bias | enable buffer, iref master with its transmission-gate switch, enable kicks, PMOS mirror at 100 uA, start diode with its latch switch, output-path master, the bank's copy of vref (vrefb), the varactor's filtered copy (vrefq) with its bypass, vlo divider, detector replica |
+| resco_bias | enable buffer, iref master with its transmission-gate switch, enable kicks, PMOS mirror at 100 uA, start diode with its band-weighted units and latch switch, output-path master, the bank's copy of vref (vrefb), the varactor's filtered copy (vrefq) with its bypass, vlo divider, detector replica |
 | resco_ind_lo, resco_ind_hi | lumped centre-tapped inductors, 10 nH differential, Q 10 at 810 MHz and Q 8 at 2.44 GHz |
 | resco_divider | AC-coupled self-biased inverter on ta with an equal dummy on tb, three TSPC divide-by-2 stages behind an enable header, NOR output held low in sleep (`doc/divider.md`) |
 | resco_top | wiring only |
@@ -118,6 +118,7 @@ On a fresh machine two commands set the project up: `make setup` (a virtual envi
 - `make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner.
 - `make layout` builds the GDS of every drawn cell into `build/layout/`, and `make extracted` the folded netlists that the benches use.
 - `make crossings` runs the supply, temperature and passives crossings (see below).
+- `make bands` runs the wake bench on every band code, outside CI (51 runs, about 14 CPU hours), for the start ratio and the start peaks on every band: at vtune 0.2 V at tt, ss_cold and ff_hot, where class C needs the most current, and also at 1.6 V at ss_cold and at 0.9 and 1.6 V at ff_hot (`crossings/resco_bands.toml`).
 - `make plots` runs the lo and wake benches at tt and writes the PNGs in `doc/`, with the model's tuning curves from the committed cards.
 - `make model` compiles the Verilog-A model, `make model-cards` fits the cards in `model/cards/` again (about 11 CPU minutes a corner), and `make model-sequence` runs 1000 wake-ups on the model and plots a few.
 - `make flow` takes the band-select logic through OpenROAD-flow-scripts on sky130hd into `build/flow/` and prints its slack and violations.
@@ -134,7 +135,7 @@ Each bench under `benches/` is a plain ngspice deck around `resco_top`, sharing 
 |---|---|---|
 | lo | ratio, fo_dbc, f2o_dbc, swing_mv, idd_ma, stress_*, code and vtune per edge | a command bench (`python3 -m measure.lo_search`): short survey wakes find the band code and vtune that put the output within 5 MHz of 2.400 GHz and of 2.4835 GHz, then one 250 ns run per edge, measured over its last 100 ns; it reports the lower swing, the worse spurs and stress, and the higher current |
 | tune | low_ghz, high_ghz, overlap_mhz, vrefq_mv, vrefq_ppm | eight runs, each from an operating point at vtune 0.2 or 1.6 V, turning bank bits on only (see doc/failures.md), measured over the windows in `benches/tune_windows.txt`; it prints the varactor bias copy's distance from vref at the end of each run |
-| wake | wake_ns, env_overshoot_db, start_ratio, conduction_deg, preset_mv, copy_mv, copy_ppm, kvco_ppm_v, stress_*, logic_code_moves, div_ratio | enable at 50 ns, final values over the 100 ns before a 20 mV vtune step at 700 ns, which gives Kvco; the band-select logic runs in Icarus through d_cosim on code 3, stored by an earlier wake, and drives the band pins |
+| wake | wake_ns, env_overshoot_db, start_ratio, conduction_deg, preset_mv, copy_mv, copy_ppm, kvco_ppm_v, stress_*, logic_code_moves, div_ratio | enable at 50 ns, final values over the 100 ns before a 20 mV vtune step at 700 ns, which gives Kvco; the band-select logic runs in Icarus through d_cosim on a code stored by an earlier wake and drives the band pins; code 3 at vtune 0.9 V, and code 7 at vtune 0.2 V for the start_current_bottom row |
 | model | freq_error_pct, low_ghz, high_ghz, overlap_mhz | a command bench (`python3 -m measure.model`): runs at held vtune that turn bank bits on, a fit of the model's parameters, then the compiled model against the transistors at other codes and vtune (`doc/model.md`) |
 | divider | ratio | the divider alone, driven from a sine through 100 ohm a side at 700 and 930 MHz and 0.7 and 1.0 V |
 | logic | failures, unknown_outputs | RTL only, at tt: the Icarus reset test, then the logic in d_cosim around the compiled model with the tt card (`doc/logic.md`) |

@@ -237,6 +237,20 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **Attempt:** a 0.17 pF nbias kick in place of 0.12 pF: 2.04 at ss_cold_low, but the start peak at ff_hot rose from 2.251 to 2.328 V gate to drain, past the 2.3 V row, because the kick scales with the supply.
 - **Next:** a kick whose size does not follow the supply, for example from a node that swings to a fixed level at enable.
 
+## Start current under twice class C on the bottom band
+
+- **Failed:** the wake bench on band code 7 at vtune 0.2 V gave a start ratio of 1.87 at ss_cold, against 2, where code 3 at 0.9 V gave 2.19. Until then no bench had run a code other than 3.
+- **Cause:** the class-C current that holds the regulated swing grows with the tank's capacitance, by about 3% of code 3's for each code step and more at the low end of vtune (1.96 mA on code 0 and 2.45 mA on code 7 at ss_cold and vtune 0.2 V), while the start tail carried one mirror value on every code. At ss and 1.62 V the start current also reaches the tank only about 5.5 ns after enable, so the first part of the window is lost to the ramp.
+- **Attempts,** each in 130 ns start-up runs of codes 0, 3 and 7 at vtune 0.2 V (scratch decks, not kept):
+  - band copies of pb 0.5 to 2 um wide at l=0.5: narrow short PMOS carry up to twice their share of width, so code 3's diode rose by 5% at ff_hot and its start peak by 85 mV;
+  - 1 um long copies switched on their drain side: those switches have only about 0.9 V of gate drive at ss_cold, and bit 2 gave 8 uA of its 10;
+  - calibrated copies with supply-side switches alone: the ratio is flat over the codes, but about 2.0 at ss_cold on every code;
+  - a 0.35 pF nstart kick in place of 0.25 pF: 2.15 at ss_cold on codes 0, 3 and 7, but the ff_hot start peak rose by 60 mV, which on code 3 at vtune 0.9 V would reach the 2.3 V row;
+  - 120 uA in place of 90 uA through the replica during the start, to lift vgb and the start tail's drain at ss: the preset slews vgb too slowly for it to follow, so ss_cold gained 0.02 while ff_hot gained 0.2;
+  - a start diode of two fingers at twice the current, for a faster nstart: pb came up later under the larger load, and ss_cold gained nothing;
+  - a 0.13 pF pb kick in place of 0.1 pF: no gain.
+- **Fix:** each set band bit adds its binary weight of 2.6 uA units (tt) to the start diode through a supply-side switch, on a fixed part cut to 84 uA, so code 3 keeps its former current, and the nstart kick is 0.3 pF. See the datasheet for the start ratio on every code.
+
 ## A band cell turned off holds its switch near vlo (open)
 
 - **Seen:** in the tune and model benches, a band code reached by turning a bit off while the circuit runs gave a frequency 690 ppm below the same code started from rest (tt), and the 4x cell's switch took about 60 ns to land after turning on at ss_cold.

@@ -63,7 +63,7 @@ crossings: setup extracted
 	exit $$status
 
 # the wake bench on every band code at the points of crossings/resco_bands.toml, outside CI
-# (51 runs, about 14 CPU hours)
+# (33 runs, about 11 CPU hours)
 bands: setup extracted
 	signoff sim crossings/resco_bands.toml wake --samples 0 --out build/bands
 

@@ -118,7 +118,7 @@ On a fresh machine two commands set the project up: `make setup` (a virtual envi
 - `make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner.
 - `make layout` builds the GDS of every drawn cell into `build/layout/`, and `make extracted` the folded netlists that the benches use.
 - `make crossings` runs the supply, temperature and passives crossings (see below).
-- `make bands` runs the wake bench on every band code, outside CI (51 runs, about 14 CPU hours), for the start ratio and the start peaks on every band: at vtune 0.2 V at tt, ss_cold and ff_hot, where class C needs the most current, and also at 1.6 V at ss_cold and at 0.9 and 1.6 V at ff_hot (`crossings/resco_bands.toml`).
+- `make bands` runs the wake bench on every band code, outside CI (33 runs, about 11 CPU hours), for the start ratio and the start peaks on every band: every code at vtune 0.2 V at tt, ss_cold and ff_hot, where class C needs the most current, codes 0 and 7 at 1.6 V at ss_cold, and codes 0 and 1 at 0.9 and 1.6 V at ff_hot (`crossings/resco_bands.toml`).
 - `make plots` runs the lo and wake benches at tt and writes the PNGs in `doc/`, with the model's tuning curves from the committed cards.
 - `make model` compiles the Verilog-A model, `make model-cards` fits the cards in `model/cards/` again (about 11 CPU minutes a corner), and `make model-sequence` runs 1000 wake-ups on the model and plots a few.
 - `make flow` takes the band-select logic through OpenROAD-flow-scripts on sky130hd into `build/flow/` and prints its slack and violations.

@@ -55,7 +55,8 @@ build/extracted/%.merged.spice: build/layout/%.gds layout/merge_parallel.py
 	signoff extract signoff/$*.toml $* > build/extracted/$*.log 2>&1 || (cat build/extracted/$*.log; exit 1)
 	python3 layout/merge_parallel.py build/extracted/$*.spice $@
 
-# the crossings of supply, temperature and passives, once outside CI (about 90 CPU minutes)
+# the crossings of supply, temperature and passives, once outside CI (about 6 CPU hours; each
+# of the twelve wake runs takes about 18 CPU minutes)
 crossings: setup extracted
 	status=0; \
 	signoff sim crossings/resco_crossings.toml wake step lo --samples 0 --out build/crossings/benches || status=1; \
@@ -63,7 +64,7 @@ crossings: setup extracted
 	exit $$status
 
 # the wake bench on every band code at the points of crossings/resco_bands.toml, outside CI
-# (33 runs, about 11 CPU hours)
+# (33 runs, about 10 CPU hours)
 bands: setup extracted
 	signoff sim crossings/resco_bands.toml wake --samples 0 --out build/bands
 

@@ -207,8 +207,8 @@ the OTA's reference input, other corners and band codes) and read its wake recor
 time. R27 to R31 came from one reviewer's reading of the revised plan. The results below
 are from the CI run of the present circuit (`signoff run signoff/resco.toml` in `.ci/run`,
 every transistor cell of the core and its loop drawn and extracted, the mixer, buffer,
-bias, divider and inductors on their schematics) and from `make crossings` and `make tone`
-where a row says so.
+bias, divider and inductors on their schematics) and from `make crossings`, `make tone` and
+`make bands` where a row says so.
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +309,12 @@ where a row says so.
      - past the aim
      - The tone bench is a make target whose record checks the step-derived sensitivities.
      - `make tone`, doc/tone.md: agreement within 0.4 dB at every corner.
+   * - R32
+     - Code 7 at vtune 0.2 V started at 1.87 times class C at ss_cold; benches ran code 3
+       only.
+     - blocks start_current
+     - Band bits add binary-weighted start-diode units.
+     - `make bands`: 2.06 or more at ss_cold, every code.
    * - R33
      - model_agreement covers four compared points; the model's band set sits up to 0.3%
        below the transistors' at code 7 and vtune 0.2 V.

@@ -63,7 +63,8 @@ The datasheet, `doc/datasheet.md`, holds every figure of the specification at ea
 |---|---|---|---|---|---|
 | tuning: lowest and highest output frequency, least overlap | 2.4 GHz or less, 2.4835 GHz or more, 10 MHz or more | 2.252 to 2.622 GHz, 54.1 MHz | 2.160 to 2.510 GHz, 35.4 MHz | 2.352 to 2.743 GHz, 74.8 MHz | met |
 | wake-up, band-select logic active (wake_up; stretch 200 ns) | 400 ns or less | 94 ns | 86 ns | 97 ns | met, stretch met |
-| start current over class C (start_current) | 2 or more | 2.68 | 2.19 | 2.53 | met |
+| start current over class C, code 3 at vtune 0.9 V (start_current) | 2 or more | 2.67 | 2.23 | 2.51 | met |
+| start current over class C, code 7 at vtune 0.2 V (start_current_bottom, own row) | 2 or more | 2.40 | 2.07 | 2.29 | met |
 | phase noise at 1 MHz, estimate (stretch -115 at tt) | -108 dBc/Hz or less | -100.3 | -106.1 | -101.6 | **missed, pending**; stretch missed |
 | fo and 2fo spurs, worse band edge | -30 dBc or less | -43.6, -55.0 | -34.8, -47.8 | -44.0, -55.1 | met; 8 mismatch samples at tt: -43.1, -51.5 worst |
 | output swing, lower band edge | 250 mV or more | 817 mV | 418 mV | 752 mV | met |
@@ -118,7 +119,7 @@ On a fresh machine two commands set the project up: `make setup` (a virtual envi
 - `make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner.
 - `make layout` builds the GDS of every drawn cell into `build/layout/`, and `make extracted` the folded netlists that the benches use.
 - `make crossings` runs the supply, temperature and passives crossings (see below).
-- `make bands` runs the wake bench on every band code, outside CI (33 runs, about 11 CPU hours), for the start ratio and the start peaks on every band: every code at vtune 0.2 V at tt, ss_cold and ff_hot, where class C needs the most current, codes 0 and 7 at 1.6 V at ss_cold, and codes 0 and 1 at 0.9 and 1.6 V at ff_hot (`crossings/resco_bands.toml`).
+- `make bands` runs the wake bench on every band code, outside CI (33 runs, about 10 CPU hours), for the start ratio and the start peaks on every band: every code at vtune 0.2 V at tt, ss_cold and ff_hot, where class C needs the most current, codes 0 and 7 at 1.6 V at ss_cold, and codes 0 and 1 at 0.9 and 1.6 V at ff_hot (`crossings/resco_bands.toml`).
 - `make plots` runs the lo and wake benches at tt and writes the PNGs in `doc/`, with the model's tuning curves from the committed cards.
 - `make model` compiles the Verilog-A model, `make model-cards` fits the cards in `model/cards/` again (about 11 CPU minutes a corner), and `make model-sequence` runs 1000 wake-ups on the model and plots a few.
 - `make flow` takes the band-select logic through OpenROAD-flow-scripts on sky130hd into `build/flow/` and prints its slack and violations.
@@ -186,8 +187,10 @@ The core's pair is a cross-quad of 20-finger halves, with the sources of both ro
 
 ## Crossings
 
-The specification's ranges allow crossings that the three CI corners do not cover. `make crossings` runs the wake, step and lo benches at six of them, and the tune bench at the two passives crossings, on the extracted cells, outside CI. The results, with the misses, are in `doc/crossings.md`. In short, wake-up holds within 200 ns at every crossing, and every row holds except start_current on the slow process at 1.62 V and with the passives low (1.79 to 1.84, where the schematic gave 2.03 to 2.08) and class_c on the fast process at 1.62 V and 85 C (184.8 degrees) and with the passives high (182.1 degrees). Both stand in `signoff/pending`.
+The specification's ranges allow crossings that the three CI corners do not cover. `make crossings` runs the wake, step and lo benches at six of them, and the tune bench at the two passives crossings, on the extracted cells, outside CI. The results, with the misses, are in `doc/crossings.md`. In short, wake-up holds within 200 ns at every crossing, and every row holds except start_current on the slow process at 1.62 V and with the passives low (1.83 to 1.89 on code 3, 1.77 to 1.80 on code 7 at vtune 0.2 V) and class_c on the fast process at 1.62 V and 85 C and with the passives high (184.8 and 182.1 degrees on code 3, 190.4 and 185.2 on code 7). They stand in `signoff/pending`.
+
+`make bands` runs the wake bench on every band code at the three CI corners (`doc/datasheet.md`, start current on every band). The start ratio is 2.056 or more on every code and vtune run, the least at ss_cold at vtune 0.2 V. The core pair's start peak at ff_hot reaches 2.301 V on code 0 at vtune 1.6 V, 1 mV over its 2.3 V row, which stands in `signoff/pending`; the wake bench's own point gives 2.257 V.
 
 ## Status
 
-Every part of the specification is built: the five cells of the specification with the bias, the start controller and the divider, the Verilog-A model with its fitting bench, the band-select logic with its bench around the model, reset test and flow, and the four planted faults (iref switch polarity and a quarter-size varactor coupling cap in the circuit, a missing via in the band bank's layout, a swapped SAR compare in the logic). Every row of the specification is met at the three CI corners except phase_noise, whose estimate now carries every modulation term and misses by 2 to 8 dB on the detector's bias noise, and the verdict of `signoff run signoff/resco.toml` is SIGNOFF OPEN. Outside CI, the SAR after reset on the whole circuit (`make sar`) landed on a right band at tt, ss_cold and ff_hot on the previous circuit (`doc/datasheet.md`); it has not been run again on the present one. `signoff/pending` lists every row that is not met, with its best figure and its attempts, and the band bank's off bias, which a code move made in sleep meets. Design failures met so far are in `doc/failures.md`, and the design reviews' findings with their tests in `doc/design_review.rst`.
+Every part of the specification is built: the five cells of the specification with the bias, the start controller and the divider, the Verilog-A model with its fitting bench, the band-select logic with its bench around the model, reset test and flow, and the four planted faults (iref switch polarity and a quarter-size varactor coupling cap in the circuit, a missing via in the band bank's layout, a swapped SAR compare in the logic). Every row of the specification is met at the three CI corners except phase_noise, whose estimate now carries every modulation term and misses by 2 to 8 dB on the detector's bias noise, and the verdict of `signoff run signoff/resco.toml` is SIGNOFF OPEN. Outside CI, `make bands` holds the start ratio at 2 or more on every band code and vtune run, and finds the start peak at ff_hot on code 0 at vtune 1.6 V 1 mV over its row (pending). The SAR after reset on the whole circuit (`make sar`) landed on a right band at tt, ss_cold and ff_hot on the previous circuit (`doc/datasheet.md`); it has not been run again on the present one. `signoff/pending` lists every row that is not met, with its best figure and its attempts, and the band bank's off bias, which a code move made in sleep meets. Design failures met so far are in `doc/failures.md`, and the design reviews' findings with their tests in `doc/design_review.rst`.

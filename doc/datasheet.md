@@ -54,6 +54,23 @@ The varactor's gates take their bias from vrefq, a copy of vref filtered near 30
 - a band cell switching moves vrefb, the bank's own copy, and never vrefq;
 - a vtune step moves vrefq by about 5% of the step, which relaxes over about 7 us. A vtune step that moves the carrier by 400 ppm (about 1 MHz at the output) moves vrefq by under 20 ppm of fo.
 
+### Start current on every band
+
+The class-C current that holds the regulated swing grows with the tank's capacitance: by about 3% of code 3's for each step of the band code, and most at the low end of vtune. Each set band bit therefore adds its binary weight of units to the start diode, so the start tail follows the band. The start ratio (mean core current from 5 ns after enable until the handover, over the class-C mean; limit 2 or more) on every code, from `make bands` (wake bench, whole circuit with the drawn cells extracted, logic in d_cosim on the code):
+
+| Band code | tt, vtune 0.2 V | ss_cold, 0.2 V | ss_cold, 1.6 V | ff_hot, 0.2 V | ff_hot, 0.9 V | ff_hot, 1.6 V |
+|---|---|---|---|---|---|---|
+| 0 | 2.51 | 2.07 | 2.28 | 2.41 | 2.65 | 2.72 |
+| 1 | 2.49 | 2.08 | | 2.46 | 2.61 | 2.66 |
+| 2 | 2.53 | 2.07 | | 2.44 | | |
+| 3 | 2.53 | 2.12 | | 2.42 | 2.51 | |
+| 4 | 2.48 | 2.10 | | 2.36 | | |
+| 5 | 2.44 | 2.07 | | 2.32 | | |
+| 6 | 2.41 | 2.06 | | 2.29 | | |
+| 7 | 2.40 | 2.07 | 2.15 | 2.29 | | |
+
+Code 3 at vtune 0.9 V gives 2.67 at tt and 2.23 at ss_cold in the same run. The least ratio is 2.056, at ss_cold on code 6 at vtune 0.2 V. The ratio rises with vtune on every code run at both ends, so vtune 0.2 V bounds it from below. The core pair's gate-to-drain peak during the start at ff_hot, against a 2.3 V row, is 2.17 to 2.22 V over the codes at vtune 0.2 V, 2.268 and 2.254 V on codes 0 and 1 at 0.9 V (2.257 V on code 3), and 2.301 and 2.292 V at 1.6 V. On code 0 at vtune 1.6 V it is 1 mV over the row, where the envelope overshoots most (5.0 dB, against 4.4 dB at 0.2 V); that point stands in `signoff/pending`. Every other start peak of these runs is under 2.3 V.
+
 ## Band search timing
 
 The logic runs on clk_ref (32 MHz) and counts fdiv over a window of 128 cycles (4 us), which gives about 406 counts at 2.436 GHz. The target of a channel at output frequency f is f / 24 x 128 / 32 MHz, rounded. The times below are from the RTL (`doc/logic.md`).

@@ -235,6 +235,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - **Failed:** with resco_ota and resco_handover drawn, `make crossings` gives a start ratio of 1.79 at ss_cold_low, 1.82 at ss_hot_low and 1.84 at ss_passives_low, against 2.03 to 2.08 on their schematics.
 - **Cause:** the drawn cells add about 24 fF of wiring on nbias and 21 fF on pb, and nbias's load grew with the new mirror copies, so the enable kicks in resco_bias, sized for the old loads, leave the bias further short at enable and the start tail comes up later.
 - **Attempt:** a 0.17 pF nbias kick in place of 0.12 pF: 2.04 at ss_cold_low, but the start peak at ff_hot rose from 2.251 to 2.328 V gate to drain, past the 2.3 V row, because the kick scales with the supply.
+- **Now:** with the band-weighted start diode and the 0.3 pF nstart kick, 1.83, 1.84 and 1.89 on code 3, and 1.80, 1.77 and 1.80 on code 7 at vtune 0.2 V (the wake bench of `make crossings`).
 - **Next:** a kick whose size does not follow the supply, for example from a node that swings to a fixed level at enable.
 
 ## Start current under twice class C on the bottom band
@@ -249,7 +250,13 @@ Each entry is a failure met while building the circuit, with its cause and the f
   - 120 uA in place of 90 uA through the replica during the start, to lift vgb and the start tail's drain at ss: the preset slews vgb too slowly for it to follow, so ss_cold gained 0.02 while ff_hot gained 0.2;
   - a start diode of two fingers at twice the current, for a faster nstart: pb came up later under the larger load, and ss_cold gained nothing;
   - a 0.13 pF pb kick in place of 0.1 pF: no gain.
-- **Fix:** each set band bit adds its binary weight of 2.6 uA units (tt) to the start diode through a supply-side switch, on a fixed part cut to 84 uA, so code 3 keeps its former current, and the nstart kick is 0.3 pF. See the datasheet for the start ratio on every code.
+- **Fix:** each set band bit adds its binary weight of 2.6 uA units (tt) to the start diode through a supply-side switch, on a fixed part cut to 84 uA, so code 3 keeps its former current, and the nstart kick is 0.3 pF. `make bands` gives 2.056 or more at ss_cold on every code at vtune 0.2 V, and 2.07 on code 7, where the former circuit gave 1.87 (datasheet, start current on every band).
+
+## Start peak at ff_hot on the top band at vtune 1.6 V (open)
+
+- **Failed:** `make bands` gives a gate-to-drain peak of 2.301 V on the core pair during the start at ff_hot on code 0 at vtune 1.6 V, against the 2.3 V row, and 2.292 V on code 1. The wake bench's own point, code 3 at 0.9 V, gives 2.257 V.
+- **Cause:** the peak follows the envelope's overshoot, which grows with vtune on each code (4.4, 4.8 and 5.0 dB at 0.2, 0.9 and 1.6 V on code 0), because the tank has the least capacitance there and the envelope outruns the detector and the latch. The start diode already takes its least current on code 0. The former circuit was not run at this point; on code 0 at 0.9 V it gave 2.38 V in a scratch run, where the present one gives 2.268 V.
+- **Next:** a start current that also falls with vtune, or a firing threshold that comes earlier on the top bands, each to be held against the start ratio at ss_cold (2.07 on code 0 at vtune 0.2 V, 2.28 at 1.6 V).
 
 ## A band cell turned off holds its switch near vlo (open)
 

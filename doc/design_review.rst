@@ -229,7 +229,7 @@ bias, divider and inductors on their schematics) and from `make crossings`, `mak
        2.5 times its former gm. The detector's bias carries flicker from the nbias mirror;
        three attempts to filter or replace that bias broke the loop or the start
        (failures.md), so the detector's term still dominates.
-     - pn bench: -100.3, -106.1 and -101.6 dBc/Hz at tt, ss_cold and ff_hot, missed and pending. Leeson -118.2, OTA -122.2 and detector -100.4 (an upper bound) at tt.
+     - pn bench: -100.4, -106.1 and -101.7 dBc/Hz at tt, ss_cold and ff_hot, missed and pending. Leeson -118.2, OTA -122.3 and detector -100.5 (an upper bound) at tt.
    * - R21
      - vref reached the varactor gates and band switches through an 80 MHz filter (33 MHz/V
        at fo), and vdd pushes fo.
@@ -247,14 +247,14 @@ bias, divider and inductors on their schematics) and from `make crossings`, `mak
        class-C level at tt, ss_cold and ff_hot; the preset holds vgb there for about 25 ns
        after the handover; the OTA's faster loop finishes the rest. The wake bench prints
        the distance 20 ns after the handover (preset_mv).
-     - wake bench: wake_ns 94, 86 and 97 ns, preset_mv +78, +30 and +135 at tt, ss_cold and ff_hot; the target of 30 mV is met at ss_cold only, because vgb rings about the replica's level through the hold. Crossings: 69 to 199 ns.
+     - wake bench: wake_ns 94, 90 and 97 ns, preset_mv +78, +29 and +138 at tt, ss_cold and ff_hot; the target of 30 mV is met at ss_cold only, because vgb rings about the replica's level through the hold. Crossings: 55 to 198 ns.
    * - R23
      - Start current below twice class C on the slow process at 1.62 V.
      - blocks start_current
      - The cause was pb, whose 20 uA master took some 8 ns to settle, so every PMOS source
        ran short through the start; pb's master runs at 100 uA. The start tail is cut to a
        quarter at the firing threshold, which keeps the ff_hot start peak under 2.3 V.
-     - wake bench: start_ratio 2.68, 2.19 and 2.53 at tt, ss_cold and ff_hot, start peak 2.251 V at ff_hot. At the slow crossings 1.79 to 1.84, pending.
+     - wake bench: start_ratio 2.67, 2.23 and 2.51 at tt, ss_cold and ff_hot, start peak 2.257 V at ff_hot. At the slow crossings 1.83 to 1.89, pending.
    * - R24
      - Conduction above 180 degrees at ff, 1.62 V, 85 C and with the passives high.
      - a project row fails outside CI
@@ -290,7 +290,7 @@ bias, divider and inductors on their schematics) and from `make crossings`, `mak
        the quiet timer opens it about 250 ns after the handover. The bank's off bias is on
        vrefb, so a band cell switching never touches vrefq. A vtune step moves vrefq by about
        5% of the step. The wake and tune benches print the copy's distance from vref.
-     - wake bench: copy_ppm 7, 7 and 9 at tt, ss_cold and ff_hot, at most 16 at the crossings; tune bench 5, 8 and 4 ppm at tt, ss_cold and ff_hot, 9 and 3 ppm at the passives crossings.
+     - wake bench: copy_ppm 7, 8 and 8 at tt, ss_cold and ff_hot, at most 16 at the crossings; tune bench 5, 8 and 4 ppm at tt, ss_cold and ff_hot, 9 and 3 ppm at the passives crossings.
    * - R29
      - A faster loop cannot replace a preset that lands, and a narrowing loop is a mode change.
      - wake_up_stretch

@@ -57,25 +57,25 @@ The divider takes ta through a small MIM into a self-biased inverter, with an eq
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, holds every figure of the specification at each corner, each naming its run and whether it comes from the model, the schematic or the extracted layout, with the timing of a wake-up and of the band search, the phase-noise estimate term by term, the sensitivities and the main curves. The table below is a summary of the same CI run (`bash .ci/run` on a clean clone of commit 0174a8a, `signoff run signoff/resco.toml`). The whole-circuit benches simulate the core, varactor, band bank, detector, OTA and start controller from their extracted layouts (wiring capacitance, no wire resistance) and the mixer, buffer, bias, divider and inductors from their schematics, so signoff labels their rows "on the schematic". Phase noise is an estimate.
+The datasheet, `doc/datasheet.md`, holds every figure of the specification at each corner, each naming its run and whether it comes from the model, the schematic or the extracted layout, with the timing of a wake-up and of the band search, the phase-noise estimate term by term, the sensitivities and the main curves. The table below is a summary of the same CI run (`bash .ci/run` on a clean clone of commit d119153, `signoff run signoff/resco.toml`), with the tune bench at tt from `signoff sim signoff/resco.toml tune --corner tt` on the same circuit: in that CI run the tune run at tt reached the bench's former 30-minute time-out while `make bands` and `make crossings` shared the machine. The whole-circuit benches simulate the core, varactor, band bank, detector, OTA and start controller from their extracted layouts (wiring capacitance, no wire resistance) and the mixer, buffer, bias, divider and inductors from their schematics, so signoff labels their rows "on the schematic". Phase noise is an estimate.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | tuning: lowest and highest output frequency, least overlap | 2.4 GHz or less, 2.4835 GHz or more, 10 MHz or more | 2.252 to 2.622 GHz, 54.1 MHz | 2.160 to 2.510 GHz, 35.4 MHz | 2.352 to 2.743 GHz, 74.8 MHz | met |
-| wake-up, band-select logic active (wake_up; stretch 200 ns) | 400 ns or less | 94 ns | 86 ns | 97 ns | met, stretch met |
+| wake-up, band-select logic active (wake_up; stretch 200 ns) | 400 ns or less | 94 ns | 90 ns | 97 ns | met, stretch met |
 | start current over class C, code 3 at vtune 0.9 V (start_current) | 2 or more | 2.67 | 2.23 | 2.51 | met |
 | start current over class C, code 7 at vtune 0.2 V (start_current_bottom, own row) | 2 or more | 2.40 | 2.07 | 2.29 | met |
-| phase noise at 1 MHz, estimate (stretch -115 at tt) | -108 dBc/Hz or less | -100.3 | -106.1 | -101.6 | **missed, pending**; stretch missed |
-| fo and 2fo spurs, worse band edge | -30 dBc or less | -43.6, -55.0 | -34.8, -47.8 | -44.0, -55.1 | met; 8 mismatch samples at tt: -43.1, -51.5 worst |
+| phase noise at 1 MHz, estimate (stretch -115 at tt) | -108 dBc/Hz or less | -100.4 | -106.1 | -101.7 | **missed, pending**; stretch missed |
+| fo and 2fo spurs, worse band edge | -30 dBc or less | -43.6, -55.8 | -34.8, -48.7 | -44.0, -56.2 | met; 8 mismatch samples at tt: -43.2, -54.0 worst |
 | output swing, lower band edge | 250 mV or more | 817 mV | 418 mV | 752 mV | met |
-| supply current (tt) and sleep current at 85 C | 9 mA, 2000 nA or less | 5.57 mA, 103 nA | 42 nA | 983 nA | met |
+| supply current (tt) and sleep current at 85 C | 9 mA, 2000 nA or less | 5.57 mA, 112 nA | 44 nA | 1056 nA | met |
 | loop overshoot after a vref step, squegging | 20% or less, none | 1.1%, 0 | 0.9%, 0 | 1.8%, 0 | met |
 | Verilog-A model against transistors, at four compared points (codes 1, 2, 3 and 6) (model_agreement) | 0.3% or less | 0.167% | 0.165% | 0.164% | met |
 | logic bench failures, unknown outputs after reset (RTL) | 0 | 0, 0 | | | met |
 | flow: setup and hold slack at slow and fast with 5% derate, routing violations | 0 or more, 0 | 1.24 ns, 0.110 ns, 0 | | | met |
 | own rows: conduction angle, start and steady stress, divider ratio, code held, model band set | see the datasheet | met | met | met | met |
 
-Every row of the specification is met at the three CI corners except phase_noise, so the verdict is SIGNOFF OPEN, and each drawn cell's own configuration gives SIGNOFF PASS. The phase-noise estimate now carries every term that moves the tank, and the detector's term (-100.4 dBc/Hz at tt, an upper bound) is what misses; the earlier -117.8 was Leeson's term alone.
+Every row of the specification is met at the three CI corners except phase_noise, so the verdict is SIGNOFF OPEN, and each drawn cell's own configuration gives SIGNOFF PASS. The phase-noise estimate now carries every term that moves the tank, and the detector's term (-100.5 dBc/Hz at tt, an upper bound) is what misses; the earlier -117.8 was Leeson's term alone.
 
 ## Pins
 
@@ -126,7 +126,7 @@ On a fresh machine two commands set the project up: `make setup` (a virtual envi
 - `make sar CORNER=tt` runs the SAR after reset on the whole circuit at one corner, outside CI (about 45 minutes).
 - `make tone` runs the tone bench and the pn bench at tt, ss_cold and ff_hot, outside CI (about 15 CPU minutes a corner), and writes `doc/tone.md`.
 
-The CI run behind the figures took 29 minutes 15 seconds of wall time on this 8-core machine, with nothing else running: `signoff run signoff/resco.toml` spent 19.5 minutes on the rows and 8.3 minutes on the planted faults, and the six drawn cells' configurations ran side by side in under a minute. Each bench job at tt took, one ngspice thread each with eight jobs sharing the machine: lo 3.7 min, tune 7.0, wake 5.3, pn 5.7, step 3.0, sleep 1.0, divider 2.5, model 6.4 (its runs two at a time), logic 1.9 and flow 3.4. Each lo mismatch sample takes about as long as lo at tt.
+The CI run behind the figures (commit d119153) shared this 8-core machine with `make bands` and `make crossings`, so its times are no clean measure: `signoff run signoff/resco.toml` spent 77 minutes on the rows. On this machine one whole-circuit run takes, in ngspice's processor time, about 17 minutes for wake, 21 for tune and 20 for pn, so those three benches carry a time-out of an hour in `signoff/resco.toml`. Each lo mismatch sample takes about as long as lo at tt.
 
 ## Benches
 

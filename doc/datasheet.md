@@ -39,18 +39,18 @@ When en rises, a kick of about 20 mV starts the core in class AB on the stored b
 
 | Time after enable | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| envelope within 1 dB | 28.6 ns | 30.9 ns | 64.6 ns |
-| vgb within 10% | 25.0 ns | 22.0 ns | 40.6 ns |
-| frequency within 100 ppm, so wake_ns | 94.0 ns | 85.6 ns | 96.8 ns |
-| vgb 20 ns after the handover, less its final value (design target 30 mV) | 78 mV | 30 mV | 135 mV |
-| envelope overshoot (design target 3 dB, no row) | 5.6 dB | 6.1 dB | 4.8 dB |
-| varactor bias copy from vref at the end (budget 20 ppm of fo) | -0.17 mV, 7 ppm | -0.27 mV, 7 ppm | -0.16 mV, 9 ppm |
+| envelope within 1 dB | 28.4 ns | 31.4 ns | 64.9 ns |
+| vgb within 10% | 24.6 ns | 22.3 ns | 41.2 ns |
+| frequency within 100 ppm, so wake_ns | 94.0 ns | 89.9 ns | 97.2 ns |
+| vgb 20 ns after the handover, less its final value (design target 30 mV) | 78 mV | 29 mV | 138 mV |
+| envelope overshoot (design target 3 dB, no row) | 5.8 dB | 6.1 dB | 4.8 dB |
+| varactor bias copy from vref at the end (budget 20 ppm of fo) | -0.17 mV, 7 ppm | -0.26 mV, 8 ppm | -0.15 mV, 8 ppm |
 
 The figures come from the wake bench of the same CI run, whole circuit with the drawn cells extracted and the band-select logic in d_cosim on a stored code (3). The frequency is the last of the three conditions at every corner. During the preset's hold vgb rings about the replica's level by some 60 mV, so where the hold leaves it sets the distance 20 ns after the handover, and the loop (a time constant near 30 ns) takes the rest. The code stayed at 3 through every run (code_held).
 
 The varactor's gates take their bias from vrefq, a copy of vref filtered near 30 kHz. Its charge budget:
 
-- the start pumps about 0.25 pC into the varactor gates as the swing builds, which would move the 57 pF of copy and gates by over 4 mV (about 170 ppm), so a bypass holds the copy on vref until the quiet timer opens it, and the copy then ends within 9 ppm of vref (table above);
+- the start pumps about 0.25 pC into the varactor gates as the swing builds, which would move the 57 pF of copy and gates by over 4 mV (about 170 ppm), so a bypass holds the copy on vref until the quiet timer opens it, and the copy then ends within 8 ppm of vref (table above);
 - a band cell switching moves vrefb, the bank's own copy, and never vrefq;
 - a vtune step moves vrefq by about 5% of the step, which relaxes over about 7 us. A vtune step that moves the carrier by 400 ppm (about 1 MHz at the output) moves vrefq by under 20 ppm of fo.
 
@@ -103,14 +103,14 @@ The phase noise at 1 MHz is an estimate: Leeson's term from .noise and .ac, plus
 | Term, dBc/Hz at 1 MHz | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Leeson, pair and tank near fo | -118.2 | -118.1 | -118.5 |
-| amplitude loop, OTA input noise | -122.2 | -129.0 | -121.8 |
-| amplitude loop, detector (upper bound) | -100.4 | -106.4 | -101.8 |
-| reference into the loop, the bench's 1 kohm | -138.9 | -146.0 | -138.9 |
+| amplitude loop, OTA input noise | -122.3 | -129.0 | -121.8 |
+| amplitude loop, detector (upper bound) | -100.5 | -106.4 | -101.8 |
+| reference into the loop, the bench's 1 kohm | -139.0 | -146.1 | -138.9 |
 | varactor gate resistors | -128.1 | -133.2 | -125.5 |
 | varactor bias copy vrefq | -136.5 | -141.3 | -134.0 |
 | vtune pin resistor | -129.8 | -135.2 | -126.9 |
-| core tail and pair, flicker included | -139.2 | -141.5 | -141.5 |
-| **total, pn_1mhz_dbc** | **-100.3** | **-106.1** | **-101.6** |
+| core tail and pair, flicker included | -138.9 | -141.5 | -141.7 |
+| **total, pn_1mhz_dbc** | **-100.4** | **-106.1** | **-101.7** |
 
 The total misses the -108 dBc/Hz row at every corner (signoff/pending). The detector's term is a power average of .noise over 16 operating points across the core cycle, which overstates the sources at its gates (its 30 kohm resistors and its bias vbpd, whose mirror flicker dominates). The estimate leaves out the supply's noise (the bench's supply is ideal), the pair's mismatch flicker, and the mixer's, buffer's and divider's own noise, estimated under -150 dBc/Hz.
 
@@ -118,10 +118,10 @@ The total misses the -108 dBc/Hz row at every corner (signoff/pending). The dete
 |---|---|---|---|
 | Kvco at vtune 0.9 V, code 3 | 37.3 MHz/V | 22.8 MHz/V | 48.1 MHz/V |
 | vref to fo at 1 MHz, through the loop | 13.2 MHz/V | 6.6 MHz/V | 12.1 MHz/V |
-| pushing at 1 MHz (vdd to fo) | 9.2 MHz/V | 6.5 MHz/V | 11.2 MHz/V |
+| pushing at 1 MHz (vdd to fo) | 9.2 MHz/V | 6.4 MHz/V | 11.0 MHz/V |
 | OTA input noise at 1 MHz | 27.7 nV/rtHz | 25.4 nV/rtHz | 31.9 nV/rtHz |
 | reference noise at 1 MHz that adds 1 dB to the total | 175 nV/rtHz | 181 nV/rtHz | 164 nV/rtHz |
-| supply noise at 1 MHz that adds 1 dB to the total | 251 nV/rtHz | 184 nV/rtHz | 177 nV/rtHz |
+| supply noise at 1 MHz that adds 1 dB to the total | 249 nV/rtHz | 186 nV/rtHz | 180 nV/rtHz |
 
 `make tone` checks these sensitivities with small tones on vref, vtune and vdd at 1 to 1.7 MHz; they agree within 0.4 dB at every corner (`doc/tone.md`). The reference and supply tolerances are large only because the estimate's total is dominated by the detector; against a total of -116 dBc/Hz at tt they would be about 29 and 41 nV/rtHz.
 

@@ -61,7 +61,7 @@ The datasheet, `doc/datasheet.md`, holds every figure of the specification at ea
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| tuning: lowest and highest output frequency, least overlap | 2.4 GHz or less, 2.4835 GHz or more, 10 MHz or more | 2.252 to 2.622 GHz, 54.1 MHz | 2.160 to 2.510 GHz, 35.4 MHz | 2.352 to 2.743 GHz, 74.8 MHz | met |
+| tuning: lowest and highest output frequency, least overlap | 2.4 GHz or less, 2.4835 GHz or more, 10 MHz or more | 2.252 to 2.622 GHz, 54.1 MHz | 2.160 to 2.510 GHz, 35.4 MHz | 2.351 to 2.743 GHz, 74.8 MHz | met |
 | wake-up, band-select logic active (wake_up; stretch 200 ns) | 400 ns or less | 94 ns | 90 ns | 97 ns | met, stretch met |
 | start current over class C, code 3 at vtune 0.9 V (start_current) | 2 or more | 2.67 | 2.23 | 2.51 | met |
 | start current over class C, code 7 at vtune 0.2 V (start_current_bottom, own row) | 2 or more | 2.40 | 2.07 | 2.29 | met |
